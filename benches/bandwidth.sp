@@ -6,8 +6,9 @@ bandwidth: closed-loop transimpedance of the summing amplifier in states 1000, 1
 vdd vdd 0 {vdd}
 xsource inp inn echo vicm={vicm}
 xfrontend vdd 0 inp inn vt d1 d2 d3 d4 pd en_path sump sumn vcm nbias pbias preturn ref_ok frontend
-xota vdd 0 sump sumn outp outn vcm nbias pbias preturn rst pd ota
-xfeedback sump sumn outp outn feedback
+xota vdd 0 sump sumn outp outn vcm nbias pbias rst pd cmloop cmloop ota
+xsumloop vdd 0 sump sumn vcm nbias preturn rst pd sumloop
+xfeedback sump sumn outp outn 0 feedback
 xload outp outn load
 vvt vt 0 0
 

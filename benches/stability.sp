@@ -6,8 +6,9 @@ stability: loop gains of the three loops in states 1000, 1010 and mute
 vdd vdd 0 {vdd}
 xsource inp inn echo vicm={vicm}
 xfrontend vdd 0 inp inn vt d1 d2 d3 d4 pd en_path sump sumn vcm nbias pbias gates ref_ok frontend
-xota vdd 0 sump sumn outp outn vcm nbias pbias preturn rst pd ota
-xfeedback sump sumn loadp loadn feedback
+xota vdd 0 sump sumn outp outn vcm nbias pbias rst pd cmdrive cmgate ota
+xsumloop vdd 0 sump sumn vcm nbias preturn rst pd sumloop
+xfeedback sump sumn loadp loadn 0 feedback
 xload loadp loadn load
 vvt vt 0 0
 
@@ -15,6 +16,9 @@ vvt vt 0 0
 vbreakp loadp outp dc 0 ac 0
 vbreakn loadn outn dc 0 ac 0
 ibreak outn outp dc 0 ac 0
+
+* output common-mode break between the ota's cmdrive and cmgate pins
+vcmprobe cmgate cmdrive dc 0 ac 0
 
 * summing-node common-mode break at preturn
 vturn gates preturn dc 0 ac 0
@@ -93,14 +97,14 @@ foreach state $states
   wrdata stability_sum_{$state}.txt tdb tph
   alter iturn acmag = 0
 
-  * output common-mode loop at the ota's probe
-  alter @v.xota.vcmprobe[acmag] = 1
+  * output common-mode loop, broken between cmdrive and cmgate
+  alter vcmprobe acmag = 1
   ac dec 40 1e3 1e10
-  let t = -v(xota.cmdrive) / v(xota.cmgate)
+  let t = -v(cmdrive) / v(cmgate)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
   wrdata stability_cm_{$state}.txt tdb tph
-  alter @v.xota.vcmprobe[acmag] = 0
+  alter vcmprobe acmag = 0
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn outp outn vcm nbias pbias preturn rst pd
+.subckt ota vdd vss inp inn outp outn vcm nbias pbias rst pd cmdrive cmgate
 
 * control inverters
 * l=0.5 keeps their leakage out of the power-down current
@@ -57,41 +57,13 @@ xcmtailn cmrefsource nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.
 xcmsense cmdrive sense cmsource vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xcmreference cmreturn vcm cmrefsource vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xcmdegeneration cmsource cmrefsource vss sky130_fd_pr__res_high_po w=0.35 l=20
-* 20 uA diodes keep the driver of the probe low in impedance against the load gates
+* 20 uA diodes keep the loop's break point low in impedance against the load gates
 xcmdiode cmdrive cmdrive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcmreturn cmreturn cmreturn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* loop probe, 0 V
-vcmprobe cmgate cmdrive 0
+* the loop closes outside the cell, where cmdrive and cmgate are joined,
+* so a stability bench can break it there
 
-* summing-node common-mode amplifier
-xsumtail sumtail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsumsensep sumdiode inp sumsource vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsumsensen sumdiode inn sumsource vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsumrefa sumrefdiode vcm refsource vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsumrefb sumrefdiode vcm refsource vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 90 kOhm each and the 1:3 mirrors set the transconductance near 1.3 uS
-xsumdegp sumsource sumtail vss sky130_fd_pr__res_high_po w=0.35 l=88
-xsumdegn refsource sumtail vss sky130_fd_pr__res_high_po w=0.35 l=88
-xsumdiode sumdiode sumdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsumrefdiode sumrefdiode sumrefdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsumpush preturn sumdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsumcopy summirror sumrefdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsummirror summirror summirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsumpull preturn summirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* preturn is the integrating node, and the capacitor returns to vdd so that supply
-* ripple does not reach the gate-source voltage of the return sources
-xsumcap preturn vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-
-* wake-up preset of preturn
-* while rst is high preturn sits on a replica return source carrying 40 uA, because
-* the integrator alone needs microseconds to leave the power-down clamp
-xpresetdiode preset preset vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpresetsink presetsink nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpresetenable preset rst presetsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpresetconnect preset rst preturn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* power-down clamps
-xpreturnoff preturn pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down clamp
 xcmoff cmdrive pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset switches

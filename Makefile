@@ -7,7 +7,7 @@ BENCH ?= rotate
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all rotate sim test signoff check plots clean
+.PHONY: all rotate sim test signoff check plots clean crossings layout
 
 all: build/sequencer.spice
 
@@ -19,20 +19,45 @@ build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< $(CELLS_SPICE) $@
 
 # main bench at the typical corner
-rotate: all
+rotate: all layout
 	signoff sim signoff/rotator.toml rotate --corner tt --samples 0
 
 # any bench at any corner: make sim BENCH=coverage CORNER=ss_hot SAMPLES=0
-sim: all
+sim: all layout
 	signoff sim signoff/rotator.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# corners inside the specified ranges that the locked set leaves out (benches/crossed.toml)
+CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low sf_hot_1v62 sf_cold_1v98 fs_hot_1v62 fs_cold_1v98
+HOT_CROSSINGS := ff_hot_1v62 ff_hot_rc_high ss_hot_rc_low sf_hot_1v62 fs_hot_1v62
+ROTATE_CROSSINGS := ss_cold_rc_low ff_hot_rc_high
+
+# every short bench once at each crossing, figure lines in build/crossings.txt
+crossings: all
+	@rm -f build/crossings.txt
+	@for bench in lattice coverage bandwidth stability startup wake pd rotate; do \
+	  case $$bench in \
+	    pd) corners="$(HOT_CROSSINGS)" ;; \
+	    rotate) corners="$(ROTATE_CROSSINGS)" ;; \
+	    *) corners="$(CROSSINGS)" ;; \
+	  esac; \
+	  at=""; \
+	  if [ $$bench = lattice ]; then at="--at vicm=0.5,0.6"; fi; \
+	  for corner in $$corners; do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 $$at \
+	      --out build/sim-cross-$$bench-$$corner > build/sim-cross-$$bench-$$corner.log 2>&1; \
+	    grep "^$$bench $$corner" build/sim-cross-$$bench-$$corner.log >> build/crossings.txt \
+	      || echo "$$bench $$corner: no figures, see build/sim-cross-$$bench-$$corner.log" >> build/crossings.txt; \
+	  done; \
+	done
+	@cat build/crossings.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: all test signoff
+check: all layout test signoff
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 
@@ -47,6 +72,12 @@ build/plotenv/bin/python: requirements-plots.txt
 	$(PYTHON) -m venv build/plotenv
 	build/plotenv/bin/python -m pip install -q -r requirements-plots.txt
 	touch $@
+
+# the ota cell's layout from the kit's device generators
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null
 
 clean:
 	rm -rf build

@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, and a second time after the first benches were
-planned. Each finding below was worked by hand from the kit's model cards and
-Liberty files, and the plan carries its fix. No limit was eased. The last
-column names the bench or run of ``signoff/rotator.toml`` that covers the
-case, and a run listed in ``signoff/pending`` still misses its figure.
+planned. Findings 1 to 13 were worked by hand from the kit's model cards and
+Liberty files. Findings 14 to 18 come from a reading of the channel as first
+built (netlists and waveforms), and 19 to 23 from a second reading of the plan
+for the drawn OTA, the model and the logic. The plan carries each fix. No
+limit was eased. The last column names the bench or run of
+``signoff/rotator.toml`` or ``signoff/ota.toml`` that covers the case, and a
+run listed in ``signoff/pending`` still misses its figure or is not built.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +133,91 @@ case, and a run listed in ``signoff/pending`` still misses its figure.
        the CI run);
        the model comparison is not built yet and is listed in
        signoff/pending
+   * - 14
+     - The OTA held a 0 V source inside its output common-mode loop as the
+       loop's probe. No cell may hold an ideal element, a layout cannot carry
+       it and LVS refuses it, so the common-mode margin could not be measured
+       on the drawn cell.
+     - blocking (layout)
+     - The loop is opened at two pins of the OTA, cmdrive and cmgate, which
+       rotator_core joins by a wire. The stability bench puts its probe
+       between them.
+     - stability bench, pm_common_mode, on the extracted OTA
+   * - 15
+     - The feedback resistors had their bodies on the summing nodes, which
+       hid their capacitance to the substrate from the summing-node load that
+       the loop budget counts.
+     - minor
+     - The feedback cell has a substrate port, and the resistor bodies are
+       tied to it.
+     - stability and bandwidth benches
+   * - 16
+     - The hd3 and noise benches ran at VT = VDD/2 and the wake bench at
+       0.9 V, where the triode devices are off, so those figures never saw a
+       tuned lattice.
+     - serious (stretch rows and wake)
+     - wake runs at mid VT, found as the rotate bench finds it. hd3 and noise
+       run at mid VT and at VT = VDD, in states 1000 and 1010, and print the
+       worst of the four cases.
+     - hd3, noise and wake benches
+   * - 17
+     - Coverage took more than half of CI's CPU time, 50 runs of about 70 s,
+       because each of its 72 operating points needed gmin stepping. The drawn
+       OTA's checks and extracted runs would push CI past 30 minutes.
+     - serious
+     - COVERAGE_FIX
+     - CI log, wall time printed at the end of every run
+   * - 18
+     - The triode devices are off below a VT of about 1.1 V, so 60% of the VT
+       range moves no phase, and the slope near mid VT is about 0.25 degrees
+       per mV.
+     - minor (no row)
+     - None now, because every row of the specification holds. The dead range
+       and the slope are stated in the datasheet.
+     - coverage bench (phase against VT plot in the datasheet)
+   * - 19
+     - Once the OTA is simulated from its layout, a planted fault that patches
+       spice/ota.spice no longer reaches any bench, so it would pass.
+     - blocking (faults)
+     - The planted Miller-capacitor fault is now a patch to the layout script,
+       redrawn by ``make layout`` before the checks. It is the layout fault,
+       and the schematic patch is gone.
+     - faults check of signoff/ota.toml (miller_small_layout, caught by LVS)
+   * - 20
+     - A model with an ideal all-pass lattice and an ideal follower misses the
+       3-degree model row by about 14 degrees, because the 200 Ohm source
+       against the lattice's input impedance and the follower's output
+       resistance against the RC-CR network each move the phase.
+     - blocking (model row)
+     - The model carries the source impedance, the lattice's input impedance
+       and the follower's output resistance, and takes the triode's
+       on-resistance from the lattice's block run as a table.
+     - not built yet: model bench (model_phase), listed in signoff/pending
+   * - 21
+     - The logic bench runs with no corner and cannot read the model bench's
+       parameters, because benches share no results, and no block run gave the
+       ref_ok delay.
+     - serious
+     - One script writes the parameter file from block runs at a given
+       corner, including the reference's start-up. The model has no built-in
+       values, and the model bench, the logic bench and ``make model`` each
+       run the script.
+     - not built yet: model and logic benches, listed in signoff/pending
+   * - 22
+     - The plan's wake-up table put en_path, rst and READY at 0.3, 0.4 and
+       0.6 us, while the sequencer raises them on the 4th, 6th and 10th clock
+       edge after ref_ok, which leaves 300 to 350 ns for the path to settle.
+     - minor
+     - Table corrected from the RTL. The logic bench will check edge counts
+       after ref_ok rather than times.
+     - wake bench (wake_phase); the logic bench is not built yet and is
+       listed in signoff/pending
+   * - 23
+     - Removing every estimated wire load once the OTA is drawn would delete
+       the 100 fF on each summing node, which lies between blocks and which
+       the OTA's extraction, stopping at its pins, does not replace. The
+       differential margin would read about 2 degrees high.
+     - minor
+     - The wire loads between blocks (summing nodes, outputs, vcm, preturn)
+       stay until the level above the OTA is drawn.
+     - stability bench

@@ -119,3 +119,18 @@ def test_bandwidth_post_picks_worst_in_both_orders(tmp_path):
 def test_bandwidth_post_garbled_fails(tmp_path):
     (tmp_path / "bandwidth_axis.txt").write_text("frequency zdb\n1e5 75.5\n2e5 nan-ish\n")
     assert run_post("bandwidth.py", tmp_path).returncode != 0
+
+
+def test_ota_loop_post_known_margin(tmp_path):
+    for second in (40e6, 150e6):
+        gain_db, phase = db_and_phase(two_pole(1000, 1e5, second))
+        write_sweep(tmp_path / "ota_loop_diff.txt", {"tdb": gain_db, "tph": phase})
+        found = figures(run_post("ota_loop.py", tmp_path))
+        assert found["pm_diff_deg"] == pytest.approx(exact_margin(1000, 1e5, second), abs=0.3)
+        assert found["loop_gain_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_ota_loop_post_missing_or_garbled_fails(tmp_path):
+    assert run_post("ota_loop.py", tmp_path).returncode != 0
+    (tmp_path / "ota_loop_diff.txt").write_text("frequency tdb tph\n1e3 60 -0.1\n2e3 sixty -0.2\n")
+    assert run_post("ota_loop.py", tmp_path).returncode != 0

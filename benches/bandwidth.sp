@@ -1,7 +1,8 @@
 bandwidth: closed-loop transimpedance of the summing amplifier in states 1000, 1010 and mute
 .include ../spice/frontend.spice
 .include fixture.spice
-.param vicm=0.55
+.param vicm=0.55 code1=1 code2=0 code3=0 code4=0
+.include nodeset_flat.spice
 
 vdd vdd 0 {vdd}
 xsource inp inn echo vicm={vicm}
@@ -15,10 +16,10 @@ vvt vt 0 0
 * test current into the summing nodes
 isignal sumn sump dc 0 ac 1
 
-vd1 d1s 0 {vdd}
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
+vd1 d1s 0 {code1*vdd}
+vd2 d2s 0 {code2*vdd}
+vd3 d3s 0 {code3*vdd}
+vd4 d4s 0 {code4*vdd}
 vpd pds 0 0
 ven ens 0 {vdd}
 vrst rsts 0 0
@@ -35,8 +36,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let supply = v(vdd)
-set vsup = "$&supply"
+
+* newton start from this operating point
+let guess = v(nbias)
+set guess_nbias = "$&guess"
+let guess = v(pbias)
+set guess_pbias = "$&guess"
+let guess = v(sump)
+set guess_sum = "$&guess"
+let guess = v(outp)
+set guess_out = "$&guess"
+let guess = v(xfrontend.xgmi.xunit1.left_drain)
+set guess_drain = "$&guess"
+alterparam guess_nbias = $guess_nbias
+alterparam guess_pbias = $guess_pbias
+alterparam guess_sum = $guess_sum
+alterparam guess_out = $guess_out
+alterparam guess_drain = $guess_drain
 
 * axis 1000, diagonal 1010, mute 0000
 set states = ( axis diagonal mute )
@@ -46,12 +62,9 @@ set count = 0
 foreach state $states
   let index = $count + 1
   set count = "$&index"
-  let level1 = $d1list[$&index] * $vsup
-  let level3 = $d3list[$&index] * $vsup
-  set dv1 = "$&level1"
-  set dv3 = "$&level3"
-  alter vd1 dc = $dv1
-  alter vd3 dc = $dv3
+  alterparam code1 = $d1list[$&index]
+  alterparam code3 = $d3list[$&index]
+  reset
   ac dec 40 1e5 1e10
   let zdb = db((v(outp) - v(outn)) / 2)
   wrdata bandwidth_{$state}.txt zdb

@@ -1,7 +1,8 @@
 coverage: eight states by nine tuning points, AC at 5 MHz
 .include ../spice/rotator_core.spice
 .include fixture.spice
-.param vicm=0.55
+.param vicm=0.55 code1=1 code2=0 code3=0 code4=0
+.include nodeset.spice
 
 vdd vdd 0 {vdd}
 xsource inp inn echo vicm={vicm} acmag=1
@@ -10,10 +11,10 @@ xload outp outn load
 
 * control pins
 vvt vt 0 0
-vd1 d1s 0 {vdd}
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
+vd1 d1s 0 {code1*vdd}
+vd2 d2s 0 {code2*vdd}
+vd3 d3s 0 {code3*vdd}
+vd4 d4s 0 {code4*vdd}
 vpd pds 0 0
 ven ens 0 {vdd}
 vrst rsts 0 0
@@ -28,6 +29,23 @@ rrst rsts rst 100
 .control
 set num_threads=1
 op
+
+* newton start from this operating point
+let guess = v(xcore.nbias)
+set guess_nbias = "$&guess"
+let guess = v(xcore.pbias)
+set guess_pbias = "$&guess"
+let guess = v(xcore.sump)
+set guess_sum = "$&guess"
+let guess = v(xcore.cmloop)
+set guess_cmloop = "$&guess"
+let guess = v(xcore.xfrontend.xgmi.xunit1.left_drain)
+set guess_drain = "$&guess"
+alterparam guess_nbias = $guess_nbias
+alterparam guess_pbias = $guess_pbias
+alterparam guess_sum = $guess_sum
+alterparam guess_cmloop = $guess_cmloop
+alterparam guess_drain = $guess_drain
 let supply = v(vdd)
 set vsup = "$&supply"
 
@@ -39,18 +57,11 @@ set d4list = ( 0 0 0 0 0 1 1 1 )
 
 foreach state 0 1 2 3 4 5 6 7
   let index = $state + 1
-  let level1 = $d1list[$&index] * $vsup
-  let level2 = $d2list[$&index] * $vsup
-  let level3 = $d3list[$&index] * $vsup
-  let level4 = $d4list[$&index] * $vsup
-  set dv1 = "$&level1"
-  set dv2 = "$&level2"
-  set dv3 = "$&level3"
-  set dv4 = "$&level4"
-  alter vd1 dc = $dv1
-  alter vd2 dc = $dv2
-  alter vd3 dc = $dv3
-  alter vd4 dc = $dv4
+  alterparam code1 = $d1list[$&index]
+  alterparam code2 = $d2list[$&index]
+  alterparam code3 = $d3list[$&index]
+  alterparam code4 = $d4list[$&index]
+  reset
   foreach share 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1
     let tuning = $share * $vsup
     set vtv = "$&tuning"

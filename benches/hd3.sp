@@ -1,18 +1,19 @@
-hd3: third harmonic at 200 mVpp differential input, state 1000, VT at half the supply
+hd3: third harmonic at 200 mVpp differential input, states 1000 and 1010, at mid VT and at VT = VDD
 .include ../spice/rotator_core.spice
 .include fixture.spice
-.param vicm=0.55
+.param vicm=0.55 code1=1 code2=0 code3=0 code4=0
+.include nodeset.spice
 
 vdd vdd 0 {vdd}
-xsource inp inn echo vicm={vicm} peak=0.1
+xsource inp inn echo vicm={vicm} peak=0.1 acmag=1
 xcore vdd 0 inp inn outp outn vt d1 d2 d3 d4 pd en_path rst ref_ok rotator_core
 xload outp outn load
-vvt vt 0 {vdd/2}
+vvt vt 0 0
 
-vd1 d1s 0 {vdd}
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
+vd1 d1s 0 {code1*vdd}
+vd2 d2s 0 {code2*vdd}
+vd3 d3s 0 {code3*vdd}
+vd4 d4s 0 {code4*vdd}
 vpd pds 0 0
 ven ens 0 {vdd}
 vrst rsts 0 0
@@ -28,10 +29,76 @@ rrst rsts rst 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+
+* newton start from this operating point
+let guess = v(xcore.nbias)
+set guess_nbias = "$&guess"
+let guess = v(xcore.pbias)
+set guess_pbias = "$&guess"
+let guess = v(xcore.sump)
+set guess_sum = "$&guess"
+let guess = v(xcore.cmloop)
+set guess_cmloop = "$&guess"
+let guess = v(xcore.xfrontend.xgmi.xunit1.left_drain)
+set guess_drain = "$&guess"
+alterparam guess_nbias = $guess_nbias
+alterparam guess_pbias = $guess_pbias
+alterparam guess_sum = $guess_sum
+alterparam guess_cmloop = $guess_cmloop
+alterparam guess_drain = $guess_drain
+reset
+let supply = v(vdd)
+set vsup = "$&supply"
+
+* mid VT, where the lattice phase lies halfway between its two ends
+alter vvt dc = 0
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+set phase_low = "$&lattice_deg"
+alter vvt dc = $vsup
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+let span = lattice_deg - $phase_low
+let span = span - 360 * floor((span + 180) / 360)
+set phase_span = "$&span"
+set lower = 0
+set upper = $vsup
+repeat 12
+  let middle = ($lower + $upper) / 2
+  set vtm = "$&middle"
+  alter vvt dc = $vtm
+  ac lin 1 5e6 5e6
+  let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+  let moved = lattice_deg - $phase_low
+  let moved = moved - 360 * floor((moved + 180) / 360)
+  let share = moved / $phase_span
+  if share < 0.5
+    set lower = $vtm
+  else
+    set upper = $vtm
+  end
+end
+let vt_mid = ($lower + $upper) / 2
+print vt_mid
+set vtmid = "$&vt_mid"
+
+* axis 1000 and diagonal 1010, each at mid VT and at VT = VDD
 save v(outp) v(outn)
-tran 0.2n 1.4u 0 1n
-let out = v(outp) - v(outn)
-wrdata hd3.txt out
+set cases = ( axis_mid axis_vdd diagonal_mid diagonal_vdd )
+set code3list = ( 0 0 1 1 )
+set vtlist = ( $vtmid $vsup $vtmid $vsup )
+set count = 0
+foreach case $cases
+  let index = $count + 1
+  set count = "$&index"
+  alterparam code3 = $code3list[$&index]
+  reset
+  alter vvt dc = $vtlist[$&index]
+  tran 0.2n 1.4u 0 1n
+  let out = v(outp) - v(outn)
+  wrdata hd3_{$case}.txt out
+end
 echo "window 6e-07 4"
 .endc
 .end

@@ -1,12 +1,13 @@
-noise: input-referred noise at 5 MHz, state 1000, VT at half the supply
+noise: input-referred noise at 5 MHz, states 1000 and 1010, at mid VT and at VT = VDD
 .include ../spice/rotator_core.spice
 .include fixture.spice
-.param vicm=0.55
+.param vicm=0.55 code1=1 code2=0 code3=0 code4=0
+.include nodeset.spice
 
 vdd vdd 0 {vdd}
 xcore vdd 0 inp inn outp outn vt d1 d2 d3 d4 pd en_path rst ref_ok rotator_core
 xload outp outn load
-vvt vt 0 {vdd/2}
+vvt vt 0 0
 
 * one differential source for .noise, with the 200 ohm source itself kept silent
 vsignal signal 0 dc 0 ac 1
@@ -16,10 +17,10 @@ en cm sn signal 0 0.5
 rp sp inp 100 noisy=0
 rn sn inn 100 noisy=0
 
-vd1 d1s 0 {vdd}
-vd2 d2s 0 0
-vd3 d3s 0 0
-vd4 d4s 0 0
+vd1 d1s 0 {code1*vdd}
+vd2 d2s 0 {code2*vdd}
+vd3 d3s 0 {code3*vdd}
+vd4 d4s 0 {code4*vdd}
 vpd pds 0 0
 ven ens 0 {vdd}
 vrst rsts 0 0
@@ -33,10 +34,80 @@ rrst rsts rst 100
 
 .control
 set num_threads=1
-noise v(outp,outn) vsignal lin 1 5e6 5e6
-setplot noise1
-let input_nv = inoise_spectrum * 1e9
-let output_nv = onoise_spectrum * 1e9
-print input_nv output_nv
+op
+
+* newton start from this operating point
+let guess = v(xcore.nbias)
+set guess_nbias = "$&guess"
+let guess = v(xcore.pbias)
+set guess_pbias = "$&guess"
+let guess = v(xcore.sump)
+set guess_sum = "$&guess"
+let guess = v(xcore.cmloop)
+set guess_cmloop = "$&guess"
+let guess = v(xcore.xfrontend.xgmi.xunit1.left_drain)
+set guess_drain = "$&guess"
+alterparam guess_nbias = $guess_nbias
+alterparam guess_pbias = $guess_pbias
+alterparam guess_sum = $guess_sum
+alterparam guess_cmloop = $guess_cmloop
+alterparam guess_drain = $guess_drain
+reset
+let supply = v(vdd)
+set vsup = "$&supply"
+
+* mid VT, where the lattice phase lies halfway between its two ends
+alter vvt dc = 0
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / v(signal))
+set phase_low = "$&lattice_deg"
+alter vvt dc = $vsup
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / v(signal))
+let span = lattice_deg - $phase_low
+let span = span - 360 * floor((span + 180) / 360)
+set phase_span = "$&span"
+set lower = 0
+set upper = $vsup
+repeat 12
+  let middle = ($lower + $upper) / 2
+  set vtm = "$&middle"
+  alter vvt dc = $vtm
+  ac lin 1 5e6 5e6
+  let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / v(signal))
+  let moved = lattice_deg - $phase_low
+  let moved = moved - 360 * floor((moved + 180) / 360)
+  let share = moved / $phase_span
+  if share < 0.5
+    set lower = $vtm
+  else
+    set upper = $vtm
+  end
+end
+let vt_mid = ($lower + $upper) / 2
+print vt_mid
+set vtmid = "$&vt_mid"
+
+* axis 1000 and diagonal 1010, each at mid VT and at VT = VDD
+set cases = ( axis_mid axis_vdd diagonal_mid diagonal_vdd )
+set code3list = ( 0 0 1 1 )
+set vtlist = ( $vtmid $vsup $vtmid $vsup )
+set count = 0
+set highest = 0
+foreach case $cases
+  let index = $count + 1
+  set count = "$&index"
+  alterparam code3 = $code3list[$&index]
+  reset
+  alter vvt dc = $vtlist[$&index]
+  noise v(outp,outn) vsignal lin 1 5e6 5e6
+  let level = inoise_spectrum * 1e9
+  set level_nv = "$&level"
+  echo "input_nv_$case = $level_nv"
+  if level > $highest
+    set highest = $level_nv
+  end
+end
+echo "input_nv = $highest"
 .endc
 .end

@@ -2,13 +2,12 @@ wake: PD release with the sequencer, flip-flops started in bad states
 .include ../spice/rotator.spice
 .include fixture.spice
 .param vicm=0.55
-.param vt=0.9
 
 vdd vdd 0 {vdd}
-xsource inp inn echo vicm={vicm} peak=0.1
+xsource inp inn echo vicm={vicm} peak=0.1 acmag=1
 xchip vdd 0 inp inn outp outn vt d1 d2 d3 d4 pd clk ready rotator
 xload outp outn load
-vvt vt 0 {vt}
+vvt vt 0 0
 
 * clock and power-down, released at 20 ns
 vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
@@ -33,6 +32,43 @@ rd4 d4s d4 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+
+* mid VT, where the lattice phase lies halfway between its two ends
+alter vvt dc = 0
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xchip.xcore.xfrontend.latp) - v(xchip.xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+set phase_low = "$&lattice_deg"
+alter vvt dc = $vsup
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xchip.xcore.xfrontend.latp) - v(xchip.xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+let span = lattice_deg - $phase_low
+let span = span - 360 * floor((span + 180) / 360)
+set phase_span = "$&span"
+set lower = 0
+set upper = $vsup
+repeat 12
+  let middle = ($lower + $upper) / 2
+  set vtm = "$&middle"
+  alter vvt dc = $vtm
+  ac lin 1 5e6 5e6
+  let lattice_deg = 180 / pi * ph((v(xchip.xcore.xfrontend.latp) - v(xchip.xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+  let moved = lattice_deg - $phase_low
+  let moved = moved - 360 * floor((moved + 180) / 360)
+  let share = moved / $phase_span
+  if share < 0.5
+    set lower = $vtm
+  else
+    set upper = $vtm
+  end
+end
+let vt_mid = ($lower + $upper) / 2
+print vt_mid
+set vtfinal = "$&vt_mid"
+alter vvt dc = $vtfinal
+
 save v(outp) v(outn) v(xsource.sp) v(xsource.sn) v(ready) v(vdd)
 tran 0.5n 2.0205u 0 2n
 let half = v(vdd)[0] / 2

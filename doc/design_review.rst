@@ -165,7 +165,14 @@ run listed in ``signoff/pending`` still misses its figure or is not built.
        because each of its 72 operating points needed gmin stepping. The drawn
        OTA's checks and extracted runs would push CI past 30 minutes.
      - serious
-     - COVERAGE_FIX
+     - The stall was shown with every fallback turned off. The summing-node and
+       output common-mode loops with the commutator drains wander from a cold
+       start, the reference creeps out of its zero-current state, and at
+       ff_cold the decoder's outputs fall into a two-step cycle. Each deck
+       now takes nodesets on those nodes from its own first operating point,
+       and the decoder levels from its state, so Newton converges directly in
+       29 to 52 iterations. No tolerance was loosened, and the 72 printed
+       points are unchanged at tt and ss_hot.
      - CI log, wall time printed at the end of every run
    * - 18
      - The triode devices are off below a VT of about 1.1 V, so 60% of the VT

@@ -50,3 +50,13 @@ Tuning devices off at half the supply
 Net named in
    ngspice reads ``v(in)`` in a control expression as a keyword and fails, so
    the I and Q lines are named ipos, ineg, qpos and qneg.
+
+Output common-mode loop of the OTA alone
+   On its own bench, with the summing nodes fed only through the feedback
+   resistors, the OTA's output common-mode loop read as positive feedback at
+   low frequency. The summing-node common mode then follows the output common
+   mode, and through the input pair's tail that inner path outweighs the sense
+   path. In the channel the summing-node loop holds that node at low
+   frequency, and the loop reads as negative feedback with about 79 degrees of
+   margin. The OTA's own bench (ota_loop) therefore judges the differential
+   loop, and the common-mode loops are judged in the channel's stability bench.

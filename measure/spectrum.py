@@ -1,4 +1,4 @@
-"""Third harmonic of the output against its fundamental, from the hd3 bench's transient."""
+"""Third harmonic of the output against its fundamental, from the hd3 bench's transients."""
 
 import math
 
@@ -8,6 +8,7 @@ from phase import MeasureError, read_table, tagged_lines
 from run import main, show
 
 FREQUENCY = 5e6
+CASES = ("axis_mid", "axis_vdd", "diagonal_mid", "diagonal_vdd")
 
 
 def harmonics(time, signal, frequency, start, periods, orders=(1, 3)):
@@ -22,20 +23,36 @@ def harmonics(time, signal, frequency, start, periods, orders=(1, 3)):
     return [2 * abs(np.sum(values * np.exp(-2j * math.pi * order * frequency * grid))) / points for order in orders]
 
 
+def third_dbc(time, signal, start, periods):
+    first, third = harmonics(time, signal, FREQUENCY, start, periods)
+    if first <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(max(third, 1e-12) / first)
+
+
+def worst(levels):
+    """The highest third harmonic of the cases, in dBc."""
+    if not levels:
+        raise MeasureError("no cases")
+    return max(levels.values())
+
+
 def measure(folder):
-    waves = read_table(folder / "hd3.txt")
     (start, periods), = tagged_lines(folder / "run.log", "window", 2)
     if periods < 1 or periods != int(periods):
         raise MeasureError("the window is not a whole number of periods")
-    try:
-        time, output = waves["time"], waves["out"]
-    except KeyError as error:
-        raise MeasureError(f"hd3.txt has no column {error}") from None
-    first, third = harmonics(time, output, FREQUENCY, start, int(periods))
-    if first <= 0:
-        raise MeasureError("no fundamental")
-    show("hd1_v", first)
-    show("hd3_dbc", 20 * math.log10(max(third, 1e-12) / first))
+    levels = {}
+    for case in CASES:
+        name = f"hd3_{case}.txt"
+        waves = read_table(folder / name)
+        try:
+            time, output = waves["time"], waves["out"]
+        except KeyError as error:
+            raise MeasureError(f"{name} has no column {error}") from None
+        levels[case] = third_dbc(time, output, start, int(periods))
+    for case, level in levels.items():
+        show(f"hd3_{case}_dbc", level)
+    show("hd3_dbc", worst(levels))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from phase import MeasureError, arc, fit, read_table, relative_phase, sector_error, spread, tagged_lines, widest_gap, wrap
-from spectrum import harmonics
+from spectrum import CASES as HD3_CASES, harmonics, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -139,6 +139,49 @@ def test_third_harmonic_known_level():
     first, third = harmonics(time, signal, FREQUENCY, 0.4e-6, 4)
     assert first == pytest.approx(0.25, rel=1e-3)
     assert 20 * math.log10(third / first) == pytest.approx(-40, abs=0.1)
+
+
+def test_worst_third_harmonic_is_the_highest():
+    assert worst({"axis_mid": -62.0, "diagonal_mid": -45.9}) == pytest.approx(-45.9)
+    assert worst({"diagonal_mid": -45.9, "axis_mid": -62.0}) == pytest.approx(-45.9)
+
+
+def test_worst_of_no_cases_fails():
+    with pytest.raises(MeasureError):
+        worst({})
+
+
+def write_hd3_cases(folder, levels):
+    omega = 2 * math.pi * FREQUENCY
+    time = uneven_time(1.4e-6, points=14000)
+    for case, level in levels.items():
+        third = 0.3 * 10 ** (level / 20)
+        write_waves(folder / f"hd3_{case}.txt", time, {"out": 0.3 * np.sin(omega * time) + third * np.sin(3 * omega * time + 0.7) + 0.05})
+    (folder / "run.log").write_text("window 6e-07 4\n")
+
+
+def hd3_figures(folder):
+    done = run_post("spectrum.py", folder)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+@pytest.mark.parametrize("levels", [(-40.0, -55.0, -48.0, -62.0), (-62.0, -48.0, -55.0, -40.0)])
+def test_hd3_post_known_cases(tmp_path, levels):
+    write_hd3_cases(tmp_path, dict(zip(HD3_CASES, levels)))
+    figures = hd3_figures(tmp_path)
+    for case, level in zip(HD3_CASES, levels):
+        assert figures[f"hd3_{case}_dbc"] == pytest.approx(level, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.1)
+
+
+def test_hd3_post_missing_case_fails(tmp_path):
+    write_hd3_cases(tmp_path, dict(zip(HD3_CASES[:3], (-40.0, -55.0, -48.0))))
+    assert run_post("spectrum.py", tmp_path).returncode != 0
+
+
+def test_hd3_post_garbled_fails():
+    assert run_post("spectrum.py", CASES / "hd3_garbled").returncode != 0
 
 
 # files and post scripts

@@ -1,0 +1,34 @@
+* operating-point guesses
+* A deck sets the analog guesses from its first operating point and the decoder levels from its
+* state (code1 to code4), then resets, because from a cold start Newton creeps out of the
+* reference's zero-current state, wanders through the common-mode loops and, at ff_cold, cycles
+* on the decoder's low outputs, so every operating point fell back to gmin stepping.
+.param guess_nbias={0.4*vdd} guess_pbias={0.36*vdd} guess_sum={0.548*vdd} guess_cmloop={0.658*vdd} guess_drain={0.48*vdd}
+
+* reference lines
+.nodeset v(xcore.nbias)={guess_nbias} v(xcore.pbias)={guess_pbias}
+
+* common-mode loops
+.nodeset v(xcore.sump)={guess_sum} v(xcore.sumn)={guess_sum} v(xcore.cmloop)={guess_cmloop}
+.nodeset v(xcore.xfrontend.xgmi.xunit1.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit1.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmi.xunit2.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit2.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmi.xunit3.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit3.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmi.xunit4.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit4.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmi.xunit5.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit5.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmi.xunit6.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit6.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmi.xunit7.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit7.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit1.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit1.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit2.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit2.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit3.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit3.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit4.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit4.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit5.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit5.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit6.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit6.right_drain)={guess_drain}
+.nodeset v(xcore.xfrontend.xgmq.xunit7.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit7.right_drain)={guess_drain}
+
+* decoder levels
+.nodeset v(xcore.xfrontend.i5on)={code1*vdd} v(xcore.xfrontend.xdecoder.i5on_b)={(1-code1)*vdd}
+.nodeset v(xcore.xfrontend.i2on)={code1*(1-code3)*vdd} v(xcore.xfrontend.xdecoder.i2on_b)={(1-code1*(1-code3))*vdd}
+.nodeset v(xcore.xfrontend.q5on)={code3*vdd} v(xcore.xfrontend.xdecoder.q5on_b)={(1-code3)*vdd}
+.nodeset v(xcore.xfrontend.q2on)={code3*(1-code1)*vdd} v(xcore.xfrontend.xdecoder.q2on_b)={(1-code3*(1-code1))*vdd}
+.nodeset v(xcore.xfrontend.ipol)={code2*vdd} v(xcore.xfrontend.xdecoder.ipol_b)={(1-code2)*vdd}
+.nodeset v(xcore.xfrontend.qpol)={code4*vdd} v(xcore.xfrontend.xdecoder.qpol_b)={(1-code4)*vdd}

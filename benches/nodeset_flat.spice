@@ -1,0 +1,33 @@
+* operating-point guesses for the blocks placed without rotator_core
+* A deck sets the analog guesses from its first operating point and the decoder levels from its
+* state (code1 to code4), then resets, because from a cold start every operating point fell back
+* to gmin stepping.
+.param guess_nbias={0.4*vdd} guess_pbias={0.36*vdd} guess_sum={0.548*vdd} guess_out={0.547*vdd} guess_drain={0.48*vdd}
+
+* reference lines
+.nodeset v(nbias)={guess_nbias} v(pbias)={guess_pbias}
+
+* common-mode loops
+.nodeset v(sump)={guess_sum} v(sumn)={guess_sum} v(outp)={guess_out} v(outn)={guess_out}
+.nodeset v(xfrontend.xgmi.xunit1.left_drain)={guess_drain} v(xfrontend.xgmi.xunit1.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmi.xunit2.left_drain)={guess_drain} v(xfrontend.xgmi.xunit2.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmi.xunit3.left_drain)={guess_drain} v(xfrontend.xgmi.xunit3.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmi.xunit4.left_drain)={guess_drain} v(xfrontend.xgmi.xunit4.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmi.xunit5.left_drain)={guess_drain} v(xfrontend.xgmi.xunit5.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmi.xunit6.left_drain)={guess_drain} v(xfrontend.xgmi.xunit6.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmi.xunit7.left_drain)={guess_drain} v(xfrontend.xgmi.xunit7.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit1.left_drain)={guess_drain} v(xfrontend.xgmq.xunit1.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit2.left_drain)={guess_drain} v(xfrontend.xgmq.xunit2.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit3.left_drain)={guess_drain} v(xfrontend.xgmq.xunit3.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit4.left_drain)={guess_drain} v(xfrontend.xgmq.xunit4.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit5.left_drain)={guess_drain} v(xfrontend.xgmq.xunit5.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit6.left_drain)={guess_drain} v(xfrontend.xgmq.xunit6.right_drain)={guess_drain}
+.nodeset v(xfrontend.xgmq.xunit7.left_drain)={guess_drain} v(xfrontend.xgmq.xunit7.right_drain)={guess_drain}
+
+* decoder levels
+.nodeset v(xfrontend.i5on)={code1*vdd} v(xfrontend.xdecoder.i5on_b)={(1-code1)*vdd}
+.nodeset v(xfrontend.i2on)={code1*(1-code3)*vdd} v(xfrontend.xdecoder.i2on_b)={(1-code1*(1-code3))*vdd}
+.nodeset v(xfrontend.q5on)={code3*vdd} v(xfrontend.xdecoder.q5on_b)={(1-code3)*vdd}
+.nodeset v(xfrontend.q2on)={code3*(1-code1)*vdd} v(xfrontend.xdecoder.q2on_b)={(1-code3*(1-code1))*vdd}
+.nodeset v(xfrontend.ipol)={code2*vdd} v(xfrontend.xdecoder.ipol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.qpol)={code4*vdd} v(xfrontend.xdecoder.qpol_b)={(1-code4)*vdd}

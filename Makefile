@@ -26,13 +26,14 @@ rotate: all layout
 sim: all layout
 	signoff sim signoff/rotator.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# corners inside the specified ranges that the locked set leaves out (benches/crossed.toml)
-CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low sf_hot_1v62 sf_cold_1v98 fs_hot_1v62 fs_cold_1v98
-HOT_CROSSINGS := ff_hot_1v62 ff_hot_rc_high ss_hot_rc_low sf_hot_1v62 fs_hot_1v62
+# corners within the specified ranges that the locked set leaves out
+CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low \
+	sf_hot_1v62 sf_cold_1v98 sf_cold_1v62 sf_hot_1v98 fs_hot_1v62 fs_cold_1v98 fs_cold_1v62 fs_hot_1v98
+HOT_CROSSINGS := ff_hot_1v62 ff_hot_rc_high ss_hot_rc_low sf_hot_1v62 sf_hot_1v98 fs_hot_1v62 fs_hot_1v98
 ROTATE_CROSSINGS := ss_cold_rc_low ff_hot_rc_high
 
 # every short bench once at each crossing, figure lines in build/crossings.txt
-crossings: all
+crossings: all layout
 	@rm -f build/crossings.txt
 	@for bench in lattice coverage bandwidth stability startup wake pd rotate; do \
 	  case $$bench in \
@@ -62,11 +63,12 @@ check: all layout test signoff
 	@cat signoff/pending
 
 # datasheet curves from typical-corner runs
-plots: all build/plotenv/bin/python
+plots: all layout build/plotenv/bin/python
 	signoff sim signoff/rotator.toml coverage --corner tt --samples 0
 	signoff sim signoff/rotator.toml bandwidth --corner tt --samples 0
 	signoff sim signoff/rotator.toml wake --corner tt --samples 0
 	build/plotenv/bin/python scripts/plots.py
+	$(PYTHON_EXE) scripts/layout_plot.py
 
 build/plotenv/bin/python: requirements-plots.txt
 	$(PYTHON) -m venv build/plotenv

@@ -308,12 +308,19 @@ OTA and feedback
    of 370 uA each. A 1.1 kOhm nulling resistor in series with each 1 pF Miller
    capacitor puts the left-half-plane zero at about 2.4 times the crossover.
    The output common mode is sensed by two 41 kOhm resistors and compared with
-   vcm. A second, slow loop compares the summing nodes with vcm and integrates
-   on preturn, the gate line of the 28 return sources, so the summing nodes
-   sit at VCM in every state and corner. rst shorts the outputs and the first
-   stage and presets preturn on a replica return source. The feedback is
-   res_high_po of 6.0 kOhm in parallel with 0.43 pF per side, whose pole stays
-   above 45 MHz at ss_hot. The OTA draws 0.92 mA at tt.
+   vcm. The output common-mode loop leaves the cell at cmdrive and returns at
+   cmgate, and rotator_core joins the two pins, so a stability bench can break
+   the loop there with no element inside the cell. The OTA draws 0.92 mA at
+   tt.
+
+   A second, slow loop (the sumloop cell, which stays schematic) compares the
+   summing nodes with vcm and integrates on preturn, the gate line of the 28
+   return sources, so the summing nodes sit at VCM in every state and corner.
+   While rst is high it presets preturn on a replica return source, and PD
+   pulls preturn to VDD. In the OTA, rst shorts the outputs and the first
+   stage. The feedback is res_high_po of 6.0 kOhm in parallel with 0.43 pF
+   per side, whose pole stays above 45 MHz at ss_hot, with the resistor bodies
+   on the substrate.
 
 Reference
    A beta multiplier (K = 4, a 7 kOhm res_high_po) runs 10 uA per branch at
@@ -335,6 +342,85 @@ Sequencer
    cells (ten dfrtp_1, one dlxtn_1), and scripts/spice_netlist.py writes the
    transistor netlist from the kit's cell SPICE. The kit's cell netlists carry
    no junction areas, unlike the project's own blocks.
+
+OTA layout
+----------
+
+The OTA with its output common-mode loop is the drawn cell. layout/ota.tcl
+places every device from the kit's Magic device generators and wires it by
+coordinates, and ``make layout`` runs it in Magic in batch to write
+build/gds/ota.gds, which is never committed. The summing-node loop, its
+preset and its power-down clamp stay in the schematic cell sumloop.
+
+.. figure:: plots/ota_layout.png
+
+   Drawn layers of the OTA cell, 68.5 um wide and 86.8 um high. Drawn by
+   scripts/layout_plot.py from the GDS that ``make layout`` writes.
+
+From the bottom, the cell holds the passives, a row with the common-mode
+amplifier, the second-stage sinks, the input row and the PMOS row in its own
+n-well. Every NMOS row and the passive area sit in a substrate-tap ring on
+vss, and the PMOS row in an n-tap ring on vdd. Sources drop on metal1 to the
+ring below, drains and gates run on metal2 tracks, and metal3 trunks join the
+tracks. The MIM plates are joined on metal4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Placement
+   * - Input pair (xinputp, xinputn)
+     - Each side as two W=32, four-finger halves in A B B A order, common
+       centroid along the row, between two lvt dummies
+   * - First-stage loads (xloadp, xloadn)
+     - W=10 pieces interdigitated A B B A, with dummies at both ends
+   * - Common-mode pair (xcmsense, xcmreference)
+     - W=12, two-finger pieces interdigitated A B B A, with dummies at both
+       ends
+   * - Miller capacitors and nulling resistors
+     - Mirrored about the cell's axis, each bottom-plate strip facing it
+   * - Tails, second stages, sense resistors
+     - Split in halves or mirrored about the axis
+   * - Dummies
+     - Gate, drain and source on their rail, so LVS drops them
+
+Every port is labelled on metal in the top cell: vdd and vss on metal1, outp
+and outn on metal3, and the others on metal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - Summing nodes
+   * - outp, outn
+     - output
+     - Outputs
+   * - vcm
+     - input
+     - Output common-mode reference
+   * - nbias, pbias
+     - input
+     - Bias lines from the reference
+   * - rst
+     - input
+     - Shorts the outputs and the first stage while high
+   * - pd
+     - input
+     - Power-down, pulls cmdrive to vdd
+   * - cmdrive, cmgate
+     - output, input
+     - Output common-mode loop, joined by the level above
+   * - vdd, vss
+     - supply
+     - vss is the substrate
+
+LAYOUT_CHECKS
 
 Wake-up
 -------

@@ -11,10 +11,12 @@ Tunable Branchline Coupler and a Digitally Controlled Vector Modulator"
 and II.B, carried from the D-band down to 5 MHz.
 
 The channel runs from 1.62 to 1.98 V over -20 to 85 C with no trim. Every
-figure in this datasheet is untrimmed, comes from ngspice on the schematic
-(hand-written SPICE with junction areas and estimated wire loads, and the
-sequencer as synthesised sky130_fd_sc_hd cells), and names the run that made
-it. No block is drawn yet.
+figure in this datasheet is untrimmed, comes from ngspice, and names the run
+that made it. The OTA with its output common-mode loop is drawn, and every
+bench that holds it simulates the netlist extracted from its layout
+(capacitance only). Every other block is hand-written SPICE with junction
+areas and estimated wire loads, and the sequencer is simulated as synthesised
+sky130_fd_sc_hd cells from the kit's cell SPICE.
 
 Block diagram
 -------------
@@ -134,106 +136,268 @@ corner.
 Electrical characteristics
 --------------------------
 
-Every figure comes from the schematic in the ``signoff run`` of
-signoff/rotator.toml that CI made on 2026-12-19 (verdict SIGNOFF OPEN, with
-the model, logic and flow rows not built yet). Typical is the range over the
+Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
+made on 2026-12-20 in a clean clone (verdict SIGNOFF OPEN, with the model,
+logic and flow rows not built yet). The source column says whether the row's
+bench held the OTA extracted from its layout, with every other block from its
+schematic, or held schematic blocks only. Typical is the range over the
 typical-corner mismatch samples, or the one typical run of a row without
 samples. Worst is over the five corners and their samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 16 16 12
+   :widths: 34 13 14 12 12 15
 
    * - Parameter
      - Limit
      - Typical
      - Worst
      - Where
+     - Source
    * - Sector error, eight states at mid VT, transient with the sequencer
      - 22.5 deg max
      - 0.12 deg
      - 8.2 deg
      - ff_cold
+     - OTA extracted
    * - Widest phase gap at 5 MHz, 8 states by 9 VT points
      - 5 deg max
      - 0 deg
      - 0 deg
      - all
+     - OTA extracted
    * - Gain spread at 5 MHz, every state and VT point
      - 4 dB max
      - 0.57 to 0.61 dB
      - 3.12 dB
      - ff_cold
+     - OTA extracted
    * - Lattice range, VT from 0 to VDD, input common mode 0.50 and 0.60 V
      - 60 deg min
      - 97.3 to 101.0 deg
      - 79.8 deg
      - ss_hot, 0.60 V
+     - schematic
    * - Closed-loop -3 dB bandwidth
      - 30 MHz min
-     - 54.6 to 55.2 MHz
-     - 40.1 MHz
+     - 54.8 to 55.7 MHz
+     - 40.2 MHz
      - ss_hot
+     - OTA extracted
    * - Differential loop phase margin
      - 60 deg min
-     - 86.1 to 89.8 deg
-     - 81.6 deg
+     - 82.4 to 86.7 deg
+     - 78.2 deg
      - ff_cold
+     - OTA extracted
    * - Output common-mode loop phase margin
      - 55 deg min
-     - 81.4 to 81.9 deg
-     - 79.9 deg
+     - 78.0 to 78.9 deg
+     - 76.2 deg
      - ff_cold
+     - OTA extracted
    * - Summing-node common-mode loop phase margin
      - 55 deg min
-     - 78.5 to 79.4 deg
-     - 77.1 deg
+     - 78.3 to 79.2 deg
+     - 77.0 deg
      - ff_cold
+     - OTA extracted
    * - Reference settling after PD release, a 10 us ramp and a dip to 0.9 V
      - 0.5 us max
      - 0.11 to 0.12 us
      - 0.17 us
      - ss_cold
+     - schematic
    * - READY after PD release
      - 1 us max
      - 0.58 us
      - 0.63 us
      - ss_cold
-   * - Phase 1 us after PD release against its final value
+     - OTA extracted
+   * - Phase 1 us after PD release against its final value, mid VT
      - 2 deg max
-     - below 0.001 deg
-     - 0.005 deg
-     - ss_cold
+     - 0.001 to 0.002 deg
+     - 0.002 deg
+     - ss_hot
+     - OTA extracted
    * - Active power with the echo applied
      - 7 mW max
      - 3.64 mW
      -
      - tt
+     - OTA extracted
    * - Supply current with PD high and CLK running
      - 2 uA max
      -
      - 0.92 uA
      - ff_hot
+     - OTA extracted
    * - Input-referred noise at 5 MHz, estimated from .noise (stretch)
      - 10 nV/rtHz max
-     - 40.2 nV/rtHz
-     - 53.7 nV/rtHz
+     - 41.8 nV/rtHz
+     - 57.1 nV/rtHz
      - ss_hot
+     - OTA extracted
    * - HD3 at 200 mVpp differential input (stretch)
      - -50 dBc max
-     - -57.9 dBc
-     - -53.5 dBc
-     - ff_cold
+     - -45.9 dBc
+     - -44.8 dBc
+     - ss_cold
+     - OTA extracted
 
-The noise stretch row is missed by a factor of four to five. A block-level
+The noise and HD3 stretch rows are taken in four cases, states 1000 and 1010
+each at mid VT and at VT = VDD, and the worst case is printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - HD3 at tt (dBc)
+     - Worst HD3 (dBc)
+     - Noise at tt (nV/rtHz)
+     - Worst noise (nV/rtHz)
+   * - 1000, mid VT
+     - -62.0
+     - -54.4 (ff_cold)
+     - 41.8
+     - 57.1 (ss_hot)
+   * - 1000, VT = VDD
+     - -57.8
+     - -52.6 (ff_cold)
+     - 39.5
+     - 56.0 (ss_hot)
+   * - 1010, mid VT
+     - -45.9
+     - -44.8 (ss_cold)
+     - 41.2
+     - 48.7 (ss_hot)
+   * - 1010, VT = VDD
+     - -57.1
+     - -51.8 (ss_cold)
+     - 39.0
+     - 47.8 (ss_hot)
+
+The HD3 stretch row is missed only in state 1010 at mid VT, at every corner.
+Its cause has not been analysed yet, and the miss is listed in
+signoff/pending. Before the benches ran at a tuned lattice (VT = VDD/2,
+shunts off, state 1000) the row read -53.5 dBc at worst.
+
+The noise stretch row is missed by a factor of four to six. A block-level
 .noise run of one transconductor during design, which is not kept as a bench,
 gave about 20 nV/rtHz at the I gates at tt, or about 36 nV/rtHz referred to the
 input, shared about equally by the tails, the pair's flicker noise, the gate
 switches, the return sources and the degeneration. The plan had allotted 11
 nV/rtHz to the transconductors and their return sources together. Less
 degeneration lowers the noise only a little and costs HD3. The figure is an
-estimate from .noise at VT = VDD/2 in state 1000, because ngspice's devices
-are silent in transient.
+estimate from .noise, because ngspice's devices are silent in transient.
+
+OTA alone
+~~~~~~~~~
+
+signoff/ota.toml judges the drawn OTA on its own bench (ota_loop): the
+extracted cell with the feedback network, the rated load, 0.5 pF on each
+summing node for the transconductor units and the wiring, and its bias lines
+fed from fixed bench currents (20 uA into two nbias units, 40 uA out of four
+pbias units). In the CI run above it ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Differential loop phase margin
+     - 60 deg min
+     - 75.9 deg
+     - 88.2 deg
+     - 64.8 deg
+   * - Crossover
+     -
+     - 78.1 MHz
+     - 88.5 MHz
+     - 71.6 MHz
+   * - Loop gain at 1 kHz
+     -
+     - 47.4 dB
+     - 48.4 dB
+     - 45.2 dB
+
+The bench's fixed bias does not follow the corner as the reference does, and
+its summing-node load is the budget's, so the margin there is lower than in
+the channel at the same corner. The output common-mode loop is not judged on
+this bench, because with the summing nodes fed only through the feedback
+resistors it reads as positive feedback at low frequency (see the channel's
+stability bench for that loop).
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+Each short bench was run once without mismatch at fourteen corners that lie
+within the specification's ranges and that the locked set leaves out
+(benches/crossed.toml), with the OTA extracted, on 2026-12-20. ``make
+crossings`` repeats the set. Every row was met at every crossing, and no block
+stopped working. The rotate bench ran at the two crossings with the largest
+sector error estimated from the coverage points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at a crossing
+     - Crossing
+     - Nearest locked corner (no mismatch)
+   * - Lattice range
+     - 74.2 deg
+     - ss, 1.62 V, 85 C, low passives, 0.60 V
+     - 81.0 deg (ss_hot)
+   * - Gain spread
+     - 2.96 dB
+     - ss, 1.62 V, -20 C, low passives
+     - 2.37 dB (ss_cold)
+   * - Bandwidth
+     - 38.2 MHz
+     - ff, 1.98 V, 85 C, high passives
+     - 40.4 MHz (ss_hot)
+   * - Differential margin
+     - 79.7 deg
+     - ss, 1.62 V, -20 C, low passives
+     - 88.7 deg (ss_cold)
+   * - Output common-mode margin
+     - 73.7 deg
+     - ss, 1.62 V, -20 C, low passives
+     - 78.7 deg (ss_cold)
+   * - Summing-node common-mode margin
+     - 76.6 deg
+     - fs, 1.62 V, -20 C
+     - 79.2 deg (ss_cold)
+   * - Reference settling
+     - 0.141 us
+     - fs, 1.62 V, -20 C
+     - 0.162 us (ss_cold)
+   * - READY after PD release
+     - 0.631 us
+     - sf, 1.62 V, -20 C
+     - 0.63 us (ss_cold)
+   * - Wake phase
+     - 0.003 deg
+     - fs, 1.62 V, 85 C
+     -
+   * - PD current
+     - 0.86 uA
+     - ff, 1.98 V, 85 C, high passives
+     - 0.86 uA (ff_hot)
+   * - Sector error
+     - 8.6 deg
+     - ss, 1.62 V, -20 C, low passives
+     - 6.0 deg (ss_cold)
+
+The phase gap was 0 at every crossing. The lattice range is smallest where slow
+devices at 1.62 V and 85 C give the shunts the least overdrive while low
+resistors shorten the arms, and the margins are smallest where low Miller and
+feedback passives raise the crossover while slow, cold devices keep the second
+pole low.
 
 Curves
 ------
@@ -241,18 +405,20 @@ Curves
 .. figure:: plots/phase_vs_vt.png
 
    Output phase at 5 MHz of the eight states against VT, typical corner
-   (coverage bench, schematic). Drawn by scripts/plots.py.
+   (coverage bench, OTA extracted, ``make plots`` on 2026-12-20). Drawn by
+   scripts/plots.py.
 
 .. figure:: plots/transimpedance.png
 
    Closed-loop transimpedance from the summing nodes to the output in states
-   1000, 1010 and mute, typical corner (bandwidth bench, schematic). Drawn by
-   scripts/plots.py.
+   1000, 1010 and mute, typical corner (bandwidth bench, OTA extracted,
+   ``make plots`` on 2026-12-20). Drawn by scripts/plots.py.
 
 .. figure:: plots/wake.png
 
-   Output and echo source from power-down release, state 1010, typical corner
-   (wake bench, schematic). Drawn by scripts/plots.py.
+   Output and echo source from power-down release, state 1010 at mid VT,
+   typical corner (wake bench, OTA extracted, ``make plots`` on 2026-12-20).
+   Drawn by scripts/plots.py.
 
 Design
 ------
@@ -264,7 +430,10 @@ Lattice
    triode device (W=3.5, L=0.15, two fingers) of about 350 Ohm at VT = VDD
    and tt. The lattice nodes sit at the input common mode, so the shunts
    conduct only above about 1.1 V of VT, and the useful tuning lies between
-   1.1 V and VDD. Mid VT is defined as the voltage that moves the lattice
+   1.1 V and VDD. Below that 60% of the range moves no phase. Between 1.125
+   and 1.35 V the output phase moves 49 degrees at tt (coverage bench,
+   ``make plots`` on 2026-12-20), 0.22 degrees per mV on average, so VT needs
+   a quiet source. Mid VT is defined as the voltage that moves the lattice
    phase halfway between its values at VT = 0 and VT = VDD, and the rotate
    bench finds it by bisection at each corner, from the lattice's AC phase
    with the channel still in power-down at the start of its run. At ss_hot
@@ -420,7 +589,11 @@ and outn on metal3, and the others on metal2.
      - supply
      - vss is the substrate
 
-LAYOUT_CHECKS
+In the CI run above, signoff/ota.toml found no error in the kit's KLayout DRC
+deck or in Magic's full rules, LVS matched 38 devices and 13 ports after
+parallel pieces were merged and shorted dummies dropped, and the extraction
+gave 717 fF of wiring capacitance. Antenna and density rules were not run.
+The cell is 68.5 um by 86.8 um (5950 um^2).
 
 Wake-up
 -------

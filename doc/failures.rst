@@ -57,6 +57,22 @@ Output common-mode loop of the OTA alone
    low frequency. The summing-node common mode then follows the output common
    mode, and through the input pair's tail that inner path outweighs the sense
    path. In the channel the summing-node loop holds that node at low
-   frequency, and the loop reads as negative feedback with about 79 degrees of
-   margin. The OTA's own bench (ota_loop) therefore judges the differential
+   frequency, and the loop reads as negative feedback with 76 to 80 degrees
+   of margin in the CI run. The OTA's own bench (ota_loop) therefore judges the differential
    loop, and the common-mode loops are judged in the channel's stability bench.
+
+Operating points that needed gmin stepping
+   Every operating point of the coverage bench fell back to gmin stepping,
+   which made the bench more than half of CI's CPU time, and twice as slow
+   again once the OTA was simulated extracted. With every fallback turned off,
+   Newton's last iterates showed three causes. The summing-node and output
+   common-mode loops with the commutator drains wander from a cold start
+   (preturn reached 34 V, and opening both loops let Newton converge
+   directly), the reference creeps out of its zero-current state in 99 of the
+   100 allowed iterations, and at ff_cold the decoder's low outputs fall into a
+   two-step cycle. Raising the iteration limit did not help. Each deck now
+   takes nodesets on those nodes from its own first operating point (through
+   alterparam and reset, so a mismatch sample keeps its draw) and the decoder
+   levels from the state it sets, and Newton converges directly in 29 to 52
+   iterations. The printed points are unchanged, and coverage runs about three
+   times faster.

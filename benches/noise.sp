@@ -93,8 +93,8 @@ set cases = ( axis_mid axis_vdd diagonal_mid diagonal_vdd )
 set code3list = ( 0 0 1 1 )
 set vtlist = ( $vtmid $vsup $vtmid $vsup )
 set count = 0
-set highest = 0
 foreach case $cases
+  set number = $count
   let index = $count + 1
   set count = "$&index"
   alterparam code3 = $code3list[$&index]
@@ -103,11 +103,7 @@ foreach case $cases
   noise v(outp,outn) vsignal lin 1 5e6 5e6
   let level = inoise_spectrum * 1e9
   set level_nv = "$&level"
-  echo "input_nv_$case = $level_nv"
-  if level > $highest
-    set highest = $level_nv
-  end
+  echo "case $number $level_nv"
 end
-echo "input_nv = $highest"
 .endc
 .end

@@ -184,6 +184,32 @@ def test_hd3_post_garbled_fails():
     assert run_post("spectrum.py", CASES / "hd3_garbled").returncode != 0
 
 
+def write_noise_cases(folder, levels):
+    lines = [f"case {index} {level}" for index, level in enumerate(levels)]
+    (folder / "run.log").write_text("vt_mid = 1.346\n" + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("levels", [(41.8, 20.9, 39.5, 38.9), (20.9, 39.5, 38.9, 41.8)])
+def test_noise_post_known_cases(tmp_path, levels):
+    write_noise_cases(tmp_path, levels)
+    done = run_post("noise.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    for case, level in zip(HD3_CASES, levels):
+        assert figures[f"input_nv_{case}"] == pytest.approx(level)
+    assert figures["input_nv"] == pytest.approx(41.8)
+
+
+def test_noise_post_missing_case_fails(tmp_path):
+    write_noise_cases(tmp_path, (41.8, 20.9, 39.5))
+    assert run_post("noise.py", tmp_path).returncode != 0
+
+
+def test_noise_post_garbled_fails(tmp_path):
+    (tmp_path / "run.log").write_text("case 0 41.8\ncase 1 nan-ish\ncase 2 39.5\ncase 3 38.9\n")
+    assert run_post("noise.py", tmp_path).returncode != 0
+
+
 # files and post scripts
 
 def test_garbled_table_fails():

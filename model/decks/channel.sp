@@ -1,0 +1,105 @@
+channel: the eight states at mid VT, AC at 5 MHz
+.include ../../spice/rotator_core.spice
+.include ../../benches/fixture.spice
+.param vicm=0.55 code1=1 code2=0 code3=0 code4=0
+.include ../../benches/nodeset.spice
+
+vdd vdd 0 {vdd}
+xsource inp inn echo vicm={vicm} acmag=1
+xcore vdd 0 inp inn outp outn vt d1 d2 d3 d4 pd en_path rst ref_ok rotator_core
+xload outp outn load
+
+* control pins
+vvt vt 0 0
+vd1 d1s 0 {code1*vdd}
+vd2 d2s 0 {code2*vdd}
+vd3 d3s 0 {code3*vdd}
+vd4 d4s 0 {code4*vdd}
+vpd pds 0 0
+ven ens 0 {vdd}
+vrst rsts 0 0
+rd1 d1s d1 100
+rd2 d2s d2 100
+rd3 d3s d3 100
+rd4 d4s d4 100
+rpd pds pd 100
+ren ens en_path 100
+rrst rsts rst 100
+
+.control
+set num_threads=1
+op
+
+* newton start from this operating point
+let guess = v(xcore.nbias)
+set guess_nbias = "$&guess"
+let guess = v(xcore.pbias)
+set guess_pbias = "$&guess"
+let guess = v(xcore.sump)
+set guess_sum = "$&guess"
+let guess = v(xcore.cmloop)
+set guess_cmloop = "$&guess"
+let guess = v(xcore.xfrontend.xgmi.xunit1.left_drain)
+set guess_drain = "$&guess"
+alterparam guess_nbias = $guess_nbias
+alterparam guess_pbias = $guess_pbias
+alterparam guess_sum = $guess_sum
+alterparam guess_cmloop = $guess_cmloop
+alterparam guess_drain = $guess_drain
+let supply = v(vdd)
+set vsup = "$&supply"
+
+* mid VT, where the lattice phase lies halfway between its two ends
+alter vvt dc = 0
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+set phase_low = "$&lattice_deg"
+alter vvt dc = $vsup
+ac lin 1 5e6 5e6
+let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+let span = lattice_deg - $phase_low
+let span = span - 360 * floor((span + 180) / 360)
+set phase_span = "$&span"
+set lower = 0
+set upper = $vsup
+repeat 12
+  let middle = ($lower + $upper) / 2
+  set vtm = "$&middle"
+  alter vvt dc = $vtm
+  ac lin 1 5e6 5e6
+  let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+  let moved = lattice_deg - $phase_low
+  let moved = moved - 360 * floor((moved + 180) / 360)
+  let share = moved / $phase_span
+  if share < 0.5
+    set lower = $vtm
+  else
+    set upper = $vtm
+  end
+end
+let vt_mid = ($lower + $upper) / 2
+set vtfinal = "$&vt_mid"
+echo "vt_mid $vtfinal"
+
+* states 0 to 7 in 45-degree steps
+set d1list = ( 1 1 0 1 1 1 0 1 )
+set d2list = ( 0 0 0 1 1 1 0 0 )
+set d3list = ( 0 1 1 1 0 1 1 1 )
+set d4list = ( 0 0 0 0 0 1 1 1 )
+
+foreach state 0 1 2 3 4 5 6 7
+  let index = $state + 1
+  alterparam code1 = $d1list[$&index]
+  alterparam code2 = $d2list[$&index]
+  alterparam code3 = $d3list[$&index]
+  alterparam code4 = $d4list[$&index]
+  reset
+  alter vvt dc = $vtfinal
+  ac lin 1 5e6 5e6
+  let gain = (v(outp) - v(outn)) / (v(xsource.sp) - v(xsource.sn))
+  let phase_deg = 180 / pi * ph(gain)
+  let gain_db = db(gain)
+  echo "state $state $&phase_deg $&gain_db"
+end
+.endc
+.end

@@ -1,0 +1,61 @@
+one transconductor unit at 5 MHz, inputs at the follower's level and outputs held at the summing-node level
+.param level=1.2
+
+vsup vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd nbias pbias vcm ref_ok bias
+xunit vdd 0 inp inn cm outp outn on pol nbias preturn gm_unit
+
+* unit on, straight
+von on 0 {vdd}
+vpol pol 0 0
+
+* inputs and cm at the follower's level
+vinp inp 0 dc {level} ac 0.5
+vinn inn 0 dc {level} ac 0.5 180
+vcm cm 0 {level}
+
+* outputs held at the reference's vcm, which the summing-node loop tracks
+voutp outp 0 dc 1
+voutn outn 0 dc 1
+
+* return gate from a replica of one tail and one return source
+xtailcopy preturn nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreturncopy preturn preturn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+.nodeset v(xbias.ncore)=0.7 v(xbias.pcore)=0.65
+
+.control
+set num_threads=1
+op
+let level = v(vcm)
+set sumlevel = "$&level"
+alter voutp dc = $sumlevel
+alter voutn dc = $sumlevel
+op
+
+* transconductance into the held outputs
+ac lin 1 5e6 5e6
+let omega = 2 * pi * 5e6
+let gm = (voutp#branch - voutn#branch)
+let gm_magnitude = mag(gm)
+let gm_degrees = 180 / pi * ph(gm)
+let input = -(vinp#branch - vinn#branch)
+let input_capacitance = imag(input) / omega
+echo "transconductance $&gm_magnitude $&gm_degrees $&input_capacitance"
+
+* output admittance, inputs held
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter voutp acmag = 0.5
+alter voutn acmag = 0.5
+alter voutn acphase = 180
+ac lin 1 5e6 5e6
+let omega = 2 * pi * 5e6
+let output = -(voutp#branch - voutn#branch)
+let output_conductance = real(output)
+let output_capacitance = imag(output) / omega
+echo "output $&output_conductance $&output_capacitance"
+echo "summing_level $sumlevel"
+.endc
+.end

@@ -7,7 +7,7 @@ BENCH ?= rotate
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all rotate sim test signoff check plots clean crossings layout
+.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow
 
 all: build/sequencer.spice
 
@@ -25,6 +25,20 @@ rotate: all layout
 # any bench at any corner: make sim BENCH=coverage CORNER=ss_hot SAMPLES=0
 sim: all layout
 	signoff sim signoff/rotator.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# model parameters from block runs at tt, and the model against the transistors
+model: all layout
+	signoff sim signoff/rotator.toml model --corner tt --samples 0 --out build/sim-model
+	@mkdir -p build/model
+	cp build/sim-model/spec/model/tt/rotator.params build/model/rotator.tt.params
+
+# sequencer bench and reset test around the model
+logic: all layout
+	signoff sim signoff/rotator.toml logic --corner tt --samples 0 --out build/sim-logic
+
+# sequencer through the stock OpenROAD flow on sky130hd
+flow:
+	signoff sim signoff/rotator.toml flow --corner tt --samples 0 --out build/sim-flow
 
 # corners within the specified ranges that the locked set leaves out
 CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low \
@@ -67,6 +81,7 @@ plots: all layout build/plotenv/bin/python
 	signoff sim signoff/rotator.toml coverage --corner tt --samples 0
 	signoff sim signoff/rotator.toml bandwidth --corner tt --samples 0
 	signoff sim signoff/rotator.toml wake --corner tt --samples 0
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/rotator.toml model --corner $$corner --samples 0 || exit 1; done
 	build/plotenv/bin/python scripts/plots.py
 	$(PYTHON_EXE) scripts/layout_plot.py
 

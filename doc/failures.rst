@@ -76,3 +76,23 @@ Operating points that needed gmin stepping
    levels from the state it sets, and Newton converges directly in 29 to 52
    iterations. The printed points are unchanged, and coverage runs about three
    times faster.
+
+ref_ok pulse at power-down release
+   The reference's block run for the model found ref_ok high for 8 ns about
+   0.5 ns after PD fell, 150 ns before the reference had started. The weak
+   pull-up on okb (pfet_01v8, L = 20) had its gate on PD, and its large gate
+   capacitance coupled the falling edge into okb, which only that pull-up and
+   the inverter's gate load hold. The sequencer's clear returned with ref_ok,
+   so no state was kept, but a clock edge inside the pulse clocked the
+   synchroniser once. The pull-up's gate is now on VSS. It carries the same
+   current while the reference runs and none in power-down, where okb is held
+   at VDD, and the pulse is gone (1e-4 V at most at tt).
+
+Model phase with a first-order transimpedance
+   The first model took the closed-loop transimpedance as one pole at its
+   -3 dB frequency (55 MHz at tt) and led the transistors by 1.6 to 1.7
+   degrees in every state, because the OTA with its feedback network lags
+   6.8 degrees at 5 MHz where one pole at 55 MHz lags 5.2. The model now takes
+   a second-order low-pass whose natural frequency and Q follow from the block
+   run's value at low frequency and at 5 MHz, and agrees within 0.12 degrees at
+   tt.

@@ -19,10 +19,10 @@ OUT = Path("doc/plots")
 STYLE = {"figsize": (5.5, 3.4), "dpi": 110}
 
 
-def run_folder(bench):
-    folder = RUNS / f"rotator.sim.{bench}" / "spec" / bench / "tt"
+def run_folder(bench, corner="tt"):
+    folder = RUNS / f"rotator.sim.{bench}" / "spec" / bench / corner
     if not folder.is_dir():
-        sys.exit(f"plots: run `make sim BENCH={bench}` first ({folder} is missing)")
+        sys.exit(f"plots: run `make sim BENCH={bench} CORNER={corner}` first ({folder} is missing)")
     return folder
 
 
@@ -42,6 +42,17 @@ def coverage():
     axes.legend(fontsize=6, ncol=4)
     figure.tight_layout()
     figure.savefig(OUT / "phase_vs_vt.png")
+
+    figure, axes = plt.subplots(**STYLE)
+    for state, sweep in sorted(states.items()):
+        axes.plot([point[0] for point in sweep], [point[2] for point in sweep], marker="o", markersize=3,
+                  label=f"state {state}")
+    axes.set_xlabel("VT (V)")
+    axes.set_ylabel("gain at 5 MHz (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=4)
+    figure.tight_layout()
+    figure.savefig(OUT / "gain_vs_vt.png")
 
 
 def bandwidth():
@@ -72,8 +83,26 @@ def wake():
     figure.savefig(OUT / "wake.png")
 
 
+def model():
+    figure, axes = plt.subplots(**STYLE)
+    for corner, marker in (("tt", "o"), ("ss_cold", "s"), ("ff_hot", "^")):
+        table = read_table(run_folder("model", corner) / "comparison.txt")
+        error = (table["model_deg"] - table["channel_deg"] + 180) % 360 - 180
+        axes.plot(table["state"], error, marker=marker, label=corner)
+    for limit in (-3, 3):
+        axes.axhline(limit, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("state")
+    axes.set_ylabel("model minus transistors (deg)")
+    axes.set_ylim(-4, 4)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "model_error.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     coverage()
     bandwidth()
     wake()
+    model()

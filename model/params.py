@@ -92,7 +92,9 @@ def transimpedance(log):
     With H = R / (1 - x^2 + j x / Q), x = f / f0, the ratio R / H(5 MHz) gives 1 - x^2 as its real part and x / Q
     as its imaginary part, so both follow from one point without a search.
     """
-    level, = one(log, "output_level", 1)
+    level, reference = one(log, "output_level", 2)
+    if abs(level - reference) > 0.05:
+        raise MeasureError(f"the OTA's output common mode settled at {level:.3f} V against vcm at {reference:.3f} V")
     low, _ = one(log, "transimpedance", 2)
     magnitude, degrees = one(log, "at_frequency", 2)
     ratio = low / magnitude * complex(math.cos(math.radians(-degrees)), math.sin(math.radians(-degrees)))

@@ -239,7 +239,7 @@ def test_transimpedance_log(tmp_path):
     x = 5e6 / natural
     point = low / complex(1 - x * x, x / quality)
     log = tmp_path / "transimpedance.log"
-    log.write_text(f"output_level 0.97\ntransimpedance {low} 5.5e7\n"
+    log.write_text(f"output_level 0.97 0.99\ntransimpedance {low} 5.5e7\n"
                    f"at_frequency {abs(point)} {math.degrees(cmath.phase(point))}\n")
     values = params.transimpedance(log)
     assert values["transimpedance_natural_hz"] == pytest.approx(natural, rel=1e-6)
@@ -250,10 +250,17 @@ def test_transimpedance_log(tmp_path):
 
 def test_transimpedance_log_not_low_pass(tmp_path):
     log = tmp_path / "transimpedance.log"
-    log.write_text("output_level 0.97\ntransimpedance 6000 5.5e7\nat_frequency 5000 -1\n")
+    log.write_text("output_level 0.97 0.99\ntransimpedance 6000 5.5e7\nat_frequency 5000 -1\n")
     with pytest.raises(MeasureError):
         params.transimpedance(log)
-    log.write_text("output_level 0.97\ntransimpedance 6000 5.5e7\nat_frequency 5900 6.8\n")
+    log.write_text("output_level 0.97 0.99\ntransimpedance 6000 5.5e7\nat_frequency 5900 6.8\n")
+    with pytest.raises(MeasureError):
+        params.transimpedance(log)
+
+
+def test_transimpedance_log_false_operating_point(tmp_path):
+    log = tmp_path / "transimpedance.log"
+    log.write_text("output_level 0.547 0.891\ntransimpedance 6600 1.8e7\nat_frequency 6420 -21.7\n")
     with pytest.raises(MeasureError):
         params.transimpedance(log)
 

@@ -16,6 +16,13 @@ rsumn sumn vcm {1 / (14 * unit_conductance)}
 csump sump 0 {14 * unit_capacitance + 100f}
 csumn sumn 0 {14 * unit_capacitance + 100f}
 
+* summing-node common mode held at vcm, as the summing-node loop holds it in the channel
+* the same current goes into both nodes, so the differential path does not see it; without it
+* the output common-mode loop closes through the feedback resistors and can settle at a false
+* operating point (0.55 V at ss_cold)
+bholdp sump 0 i = 0.01 * ((v(sump) + v(sumn)) / 2 - v(vcm))
+bholdn sumn 0 i = 0.01 * ((v(sump) + v(sumn)) / 2 - v(vcm))
+
 * signal current into the summing nodes
 isump 0 sump dc 0 ac 0.5
 isumn 0 sumn dc 0 ac 0.5 180
@@ -32,7 +39,8 @@ rd inp inn 20k
 set num_threads=1
 op
 let level = (v(outp) + v(outn)) / 2
-echo "output_level $&level"
+let reference = v(vcm)
+echo "output_level $&level $&reference"
 
 ac dec 100 1e5 1e9
 let impedance = v(outp) - v(outn)

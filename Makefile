@@ -81,7 +81,9 @@ plots: all layout build/plotenv/bin/python
 	signoff sim signoff/rotator.toml coverage --corner tt --samples 0
 	signoff sim signoff/rotator.toml bandwidth --corner tt --samples 0
 	signoff sim signoff/rotator.toml wake --corner tt --samples 0
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/rotator.toml model --corner $$corner --samples 0 || exit 1; done
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/rotator.toml model --corner $$corner --samples 0 --out build/sim-plots-model-$$corner || exit 1; \
+	done
 	build/plotenv/bin/python scripts/plots.py
 	$(PYTHON_EXE) scripts/layout_plot.py
 

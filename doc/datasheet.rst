@@ -16,7 +16,9 @@ that made it. The OTA with its output common-mode loop is drawn, and every
 bench that holds it simulates the netlist extracted from its layout
 (capacitance only). Every other block is hand-written SPICE with junction
 areas and estimated wire loads, and the sequencer is simulated as synthesised
-sky130_fd_sc_hd cells from the kit's cell SPICE.
+sky130_fd_sc_hd cells from the kit's cell SPICE. A real-number SystemVerilog
+model of the macro, with its parameters taken from block runs, serves chip
+simulations, and the sequencer is routed by the kit's stock OpenROAD flow.
 
 Block diagram
 -------------
@@ -137,10 +139,11 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-20 in a clean clone (verdict SIGNOFF OPEN, with the model,
-logic and flow rows not built yet). The source column says whether the row's
-bench held the OTA extracted from its layout, with every other block from its
-schematic, or held schematic blocks only. Typical is the range over the
+made on 2026-12-20 in a clean clone at the commit that added the model, the
+sequencer's bench and its flow. That run ended SIGNOFF PASS, and the two
+stretch rows, which gate nothing, were missed. The source column says whether
+the row's bench held the OTA extracted from its layout, with every other block
+from its schematic, or held schematic blocks only. Typical is the range over the
 typical-corner mismatch samples, or the one typical run of a row without
 samples. Worst is over the five corners and their samples.
 
@@ -244,6 +247,12 @@ samples. Worst is over the five corners and their samples.
      - -44.8 dBc
      - ss_cold
      - OTA extracted
+   * - Model against the transistors, worst state at mid VT
+     - 3 deg max
+     - 0.12 deg
+     -
+     - tt
+     - model and OTA extracted
 
 The noise and HD3 stretch rows are taken in four cases, states 1000 and 1010
 each at mid VT and at VT = VDD, and the worst case is printed.
@@ -291,6 +300,41 @@ nV/rtHz to the transconductors and their return sources together. Less
 degeneration lowers the noise only a little and costs HD3. The figure is an
 estimate from .noise, because ngspice's devices are silent in transient.
 
+The sequencer's rows come from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Source
+   * - Failed checks of the sequencer's bench and reset test
+     - 0 max
+     - 0
+     - Icarus
+   * - Checks made
+     - 1 min
+     - 261
+     - Icarus
+   * - Outputs unknown after reset, RTL and synthesised cells
+     - 0 max
+     - 0
+     - Icarus
+   * - Worst setup slack, routed, slow and fast corners, 5% derate
+     - 0 ns min
+     - 17.87 ns
+     - OpenROAD
+   * - Worst hold slack, the same
+     - 0 ns min
+     - 0.104 ns
+     - OpenROAD
+   * - Detailed-routing violations
+     - 0 max
+     - 0
+     - OpenROAD
+
 OTA alone
 ~~~~~~~~~
 
@@ -336,7 +380,10 @@ Crossed corners
 
 Each short bench was run once without mismatch at fourteen corners that lie
 within the specification's ranges and that the locked set leaves out
-(benches/crossed.toml), with the OTA extracted, on 2026-12-20. ``make
+(benches/crossed.toml), with the OTA extracted, on 2026-12-20. These runs came
+before the reference monitor's pull-up was changed (see the reference below)
+and were not repeated after it. The locked corners' figures in the CI run after
+the change are the same as before it to the digits printed here. ``make
 crossings`` repeats the set. Every row was met at every crossing, and no block
 stopped working. The rotate bench ran at the two crossings with the largest
 sector error estimated from the coverage points.
@@ -407,6 +454,12 @@ Curves
    Output phase at 5 MHz of the eight states against VT, typical corner
    (coverage bench, OTA extracted, ``make plots`` on 2026-12-20). Drawn by
    scripts/plots.py.
+
+.. figure:: plots/gain_vs_vt.png
+
+   Gain at 5 MHz from the echo source to the output of the eight states
+   against VT, typical corner (coverage bench, OTA extracted, ``make plots``
+   on 2026-12-20). Drawn by scripts/plots.py.
 
 .. figure:: plots/transimpedance.png
 
@@ -498,7 +551,9 @@ Reference
    the reference from PD release. The start-up senses the NMOS diode and
    injects into the PMOS diode, and PD opens both its pull-up and its
    injector. ref_ok compares a copy of the reference with half its design
-   value, with a third of hysteresis. The vcm divider (twenty res_high_po
+   value, with a third of hysteresis. The weak pull-up of the comparator's
+   output has its gate on VSS, because on PD its gate capacitance coupled the
+   release edge into that node and pulsed ref_ok. The vcm divider (twenty res_high_po
    segments, 3 uA) is opened by a PMOS switch in power-down.
 
 Sequencer
@@ -618,3 +673,287 @@ Wake-up
 
 PD high, or ref_ok falling during a supply dip, clears the sequencer at once
 and drops READY.
+
+Real-number model
+-----------------
+
+model/rotator.sv is a behavioural SystemVerilog model of the macro for chip
+simulations in Icarus Verilog (``iverilog -g2012``). It has the macro's pins,
+carries the echo as real values, instantiates rtl/sequencer.sv as it is, and
+runs the echo path in the time domain on a fixed step. Every value it uses
+comes from a parameter file, and it stops with ``$fatal`` when the file is
+missing, cannot be read, lacks a parameter, names an unknown one or holds a
+line it cannot read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Type
+     - Description
+   * - vdd, vss
+     - real
+     - Supply and ground in volts. Outputs are referred to vss
+   * - inp, inn
+     - real
+     - Open-circuit voltage of the upstream amplifier. The model holds its
+       200 Ohm differential source resistance
+   * - outp, outn
+     - real
+     - Rotated echo about the output common mode, both at vss in power-down
+   * - vt
+     - real
+     - Tuning voltage
+   * - d1, d2, d3, d4
+     - logic
+     - State, as on the macro
+   * - pd, clk
+     - logic
+     - Power-down and sequencer clock, as on the macro
+   * - ready
+     - logic
+     - From the sequencer
+
+The path follows the transistor circuit block by block:
+
+- The lattice is a first-order all-pass driven from the source,
+  H = (1 - s C Ra) / (1 + s C (Ra + 2 Rs)), where Ra is the arm resistor in
+  parallel with the triode shunt, whose conductance at VT is interpolated
+  linearly in a table (every 5 mV above 0.8 V). At mid VT the phase moves
+  about 0.25 degrees per mV, which a fitted law would not hold to a degree.
+- The follower is a Thevenin source (its gain behind its output resistance and
+  capacitance) that drives the RC-CR network. The follower output and the I and
+  Q nodes are solved together as three nodal equations by the trapezoidal rule,
+  with seven unit gates on each of I and Q.
+- The transconductor's current is the unit transconductance times the state's
+  unit weights (7 on one axis, or 5 on each, with the inversions) on the I and
+  Q voltages, through one pole for the unit's lag. It is zero while en_path is
+  low.
+- The closed-loop transimpedance is a second-order low-pass,
+  Z = R / (1 + s / (w0 Q) + s^2 / w0^2), held at zero while rst is high.
+- ref_ok rises a fixed delay after PD falls and drops with PD. PD clears every
+  state of the path and puts both outputs at vss. For the first step after
+  power-up the sequencer sees PD and ref_ok unknown, so that its clear has a
+  falling edge as on a supply ramp.
+
+Leaving out the source resistance or the follower's output resistance moves
+the model's phase by 7.9 or 8.5 degrees, and by 16.4 degrees together, in
+every state at mid VT and tt. These figures come from runs of the model in
+Icarus by hand on 2026-12-20, with copies of the tt parameter file of the CI
+run in which each resistance was set to 1 uOhm.
+
+Parameters
+~~~~~~~~~~
+
+model/params.py writes the parameter file from the block runs of model/decks
+at the corner that signoff gives it, with every cell from the netlist that
+the benches simulate (the OTA extracted from its layout). The model bench and
+the logic bench each run it, and ``make model`` runs it at tt and leaves the
+file in build/model/rotator.tt.params. The values below are from the model
+bench of the CI run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 34 18 16
+
+   * - Parameter
+     - Meaning
+     - Block run
+     - tt
+   * - source_resistance_ohm
+     - Differential source resistance of the echo
+     - the benches' source
+     - 200 Ohm
+   * - lattice_resistor_ohm
+     - Arm resistor, from the arm's conductance at VT = 0
+     - lattice
+     - 3617 Ohm
+   * - lattice_capacitor_f
+     - Cross-arm capacitance
+     - lattice
+     - 21.0 pF
+   * - triode_conductance_s
+     - Shunt conductance against VT, 217 points
+     - lattice
+     - 0.52 mS at 1.345 V
+   * - follower_gain
+     - Open-circuit gain at 5 MHz
+     - follower
+     - 0.959
+   * - follower_output_resistance_ohm, follower_output_capacitance_f
+     - Output admittance at 5 MHz, with the wiring
+     - follower
+     - 436 Ohm, 0.32 pF
+   * - quadrature_i_resistor_ohm, quadrature_i_capacitance_f
+     - I series resistor, I node capacitance per side
+     - quadrature
+     - 2500 Ohm, 12.75 pF
+   * - quadrature_q_capacitor_f, quadrature_q_resistor_ohm
+     - Q series capacitor and shunt resistor
+     - quadrature
+     - 12.70 pF, 2500 Ohm
+   * - quadrature_q_capacitance_f
+     - Q node capacitance to ground besides the series capacitor
+     - quadrature
+     - 0.05 pF
+   * - quadrature_tap_resistor_ohm
+     - Common-mode tap, per side
+     - quadrature
+     - 20.8 kOhm
+   * - unit_transconductance_s, unit_bandwidth_hz
+     - Unit's differential current into the summing nodes, and its lag at
+       5 MHz as one pole
+     - gm_unit
+     - -170 uS, 770 MHz
+   * - unit_input_capacitance_f
+     - Gate load of one enabled unit
+     - gm_unit
+     - 26 fF
+   * - transimpedance_ohm, transimpedance_natural_hz, transimpedance_q
+     - OTA with its feedback network and the rated load, the summing nodes
+       loaded by fourteen units' output admittance and 100 fF of wiring, and
+       their common mode held at vcm
+     - transimpedance
+     - 5987 Ohm, 70.4 MHz, 0.58
+   * - output_common_mode_v
+     - Output common mode
+     - transimpedance
+     - 0.985 V
+   * - ref_ok_delay_s
+     - PD release to ref_ok, with estimated loads on the bias lines
+     - bias
+     - 152 ns
+   * - step_s
+     - Model step
+     - fixed
+     - 0.5 ns
+
+The arm resistor and the triode shunt are measured with every lattice port
+held at the input common mode (0.55 V), the follower with its input there,
+and the quadrature network and the unit with their inputs at the follower's
+output level. The transimpedance's w0 and Q follow from its value at 100 kHz
+and at 5 MHz, which fixes its phase at 5 MHz exactly.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench finds mid VT on the channel's own lattice, as the rotate
+bench does, takes each state's phase and gain at 5 MHz from an AC run of
+rotator_core with the OTA extracted, runs the model in Icarus at the same VT
+with a 200 mVpp echo, fits the last 5 MHz cycle of each state against the
+echo, and prints the worst phase difference. The typical corner is the row.
+The other two corners are from ``make plots`` on 2026-12-20 and no row
+judges them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mid VT
+     - Worst phase difference
+     - Worst gain difference
+   * - tt (CI run)
+     - 1.346 V
+     - 0.12 deg
+     - 0.015 dB
+   * - ss_cold
+     - 1.401 V
+     - 0.12 deg
+     - 0.019 dB
+   * - ff_hot
+     - 1.274 V
+     - 0.11 deg
+     - 0.011 dB
+
+.. figure:: plots/model_error.png
+
+   Model phase minus transistor phase for each state at mid VT, at tt,
+   ss_cold and ff_hot (model bench, OTA extracted, ``make plots`` on
+   2026-12-20). Drawn by scripts/plots.py.
+
+To use the model, write the parameter file and compile the model with the
+sequencer and a testbench::
+
+   make model
+   iverilog -g2012 -o rotator.vvp model/rotator.sv rtl/sequencer.sv testbench.sv
+   vvp -n rotator.vvp +params=build/model/rotator.tt.params
+
+benches/model_phase_tb.sv is the model bench's own testbench. The echo should
+not change in the same time slot as the model's step, because the model then
+reads it one step early or late.
+
+Sequencer verification
+----------------------
+
+benches/logic_tb.sv is a self-checking testbench around the model, with the
+sequencer inside, run in Icarus at VT = 1.35 V from a parameter file written
+at tt. It counts each check and each miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checked
+   * - Wake-up
+     - en_path, rst and READY after each clock edge counted from ref_ok's
+       rise: en_path on the 4th, rst released on the 6th, READY on the 10th,
+       and not one edge earlier. Outputs stay at zero while rst is high
+   * - PD mid-sequence
+     - PD between the 5th and 6th edge drops en_path and READY at once, puts
+       the outputs at vss, and the count restarts from the next ref_ok
+   * - ref_ok lost
+     - ref_ok held low with PD low clears the sequencer at once, and the count
+       restarts when it returns
+   * - ref_ok pulses
+     - An 8 ns pulse at once after PD release, and one across a clock edge,
+       clear again, and the count runs from the real rise
+   * - Clock stopped
+     - CLK held low, then high, for microseconds while READY is high leaves
+       READY steady, and during the count the count waits and resumes
+   * - States
+     - Each D code's output phase against the echo lies within 22.5 degrees of
+       its 45-degree step from state 1000, every state has output, and the
+       two muted codes give none
+   * - Illegal codes
+     - A timeline register forced to a code that is not a thermometer returns
+       to zero on the next edge and counts up again
+
+benches/reset_tb.sv is the reset test. It starts every flip-flop unknown,
+asserts PD with the clock running, releases it and then ref_ok, and counts
+the outputs that are unknown or at the wrong level at ten points. It runs
+on the RTL and on the synthesised netlist (build/sequencer.v) with the kit's
+Verilog cell models. In the CI run the two benches made 261 checks with no
+miss and no unknown output, and the planted fault that removes the
+synchroniser's asynchronous clear was caught by the logic bench.
+
+The flow script (flow/run.sh) takes rtl/sequencer.sv through the kit's stock
+OpenROAD flow on sky130hd to a routed and filled layout, from its own
+configuration (flow/config.mk) and constraints (flow/constraint.sdc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Setting
+     - Value
+   * - Clock
+     - 50 ns on CLK (20 MHz), 0.2 ns uncertainty
+   * - Corners
+     - slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, timed together
+   * - Derate
+     - 0.95 early, 1.05 late
+   * - Hold margin
+     - 0.1 ns
+   * - Inputs and outputs
+     - PD and ref_ok 5 ns after CLK, outputs 10 ns before the next edge,
+       buf_2 drive and 10 fF load
+   * - Die
+     - 60 um by 60 um, seed 42
+
+In the CI run the routed sequencer held 96 cells (11 sequential, 747 um^2,
+31% of the core) with 17.87 ns of setup slack, 0.104 ns of hold slack and no
+routing violation. The worst setup path runs from PD into the clock gate's
+latch, which has half a cycle. The flow's own LVS (``make lvs``) fails as
+installed and was not run, and no DRC was run on the routed layout.

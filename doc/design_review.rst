@@ -9,7 +9,7 @@ built (netlists and waveforms), and 19 to 23 from a second reading of the plan
 for the drawn OTA, the model and the logic. The plan carries each fix. No
 limit was eased. The last column names the bench or run of
 ``signoff/rotator.toml`` or ``signoff/ota.toml`` that covers the case, and a
-run listed in ``signoff/pending`` still misses its figure or is not built.
+run listed in ``signoff/pending`` still misses its figure.
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +130,7 @@ run listed in ``signoff/pending`` still misses its figure or is not built.
        its values at VT = 0 and VT = VDD, found by bisection on the lattice's
        AC phase at the corner in hand.
      - rotate bench, which prints vt_mid (1.27 to 1.40 V over the corners in
-       the CI run);
-       the model comparison is not built yet and is listed in
-       signoff/pending
+       the CI run), and the model bench, which finds mid VT the same way
    * - 14
      - The OTA held a 0 V source inside its output common-mode loop as the
        loop's probe. No cell may hold an ideal element, a layout cannot carry
@@ -199,7 +197,9 @@ run listed in ``signoff/pending`` still misses its figure or is not built.
      - The model carries the source impedance, the lattice's input impedance
        and the follower's output resistance, and takes the triode's
        on-resistance from the lattice's block run as a table.
-     - not built yet: model bench (model_phase), listed in signoff/pending
+     - model bench (model_phase, 0.12 deg at tt), and runs of the model with
+       the source or the follower's output resistance taken out (7.9 and 8.5
+       degrees, 16.4 together)
    * - 21
      - The logic bench runs with no corner and cannot read the model bench's
        parameters, because benches share no results, and no block run gave the
@@ -209,16 +209,16 @@ run listed in ``signoff/pending`` still misses its figure or is not built.
        corner, including the reference's start-up. The model has no built-in
        values, and the model bench, the logic bench and ``make model`` each
        run the script.
-     - not built yet: model and logic benches, listed in signoff/pending
+     - model and logic benches, each of which writes its own parameter file
    * - 22
      - The plan's wake-up table put en_path, rst and READY at 0.3, 0.4 and
        0.6 us, while the sequencer raises them on the 4th, 6th and 10th clock
        edge after ref_ok, which leaves 300 to 350 ns for the path to settle.
      - minor
-     - Table corrected from the RTL. The logic bench will check edge counts
+     - Table corrected from the RTL. The logic bench checks edge counts
        after ref_ok rather than times.
-     - wake bench (wake_phase); the logic bench is not built yet and is
-       listed in signoff/pending
+     - logic bench (logic_bench, edge by edge after ref_ok); wake bench
+       (wake_phase)
    * - 23
      - Removing every estimated wire load once the OTA is drawn would delete
        the 100 fF on each summing node, which lies between blocks and which

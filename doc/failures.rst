@@ -96,3 +96,16 @@ Model phase with a first-order transimpedance
    a second-order low-pass whose natural frequency and Q follow from the block
    run's value at low frequency and at 5 MHz, and agrees within 0.12 degrees at
    tt.
+
+False operating point in the model's OTA block run
+   At ss_cold the model missed the transistors by 13 degrees in every state.
+   Its OTA block run had the summing nodes tied to vcm only through the
+   units' output resistance (55 kOhm), so the output common-mode loop closed
+   through the feedback resistors, as on the OTA's own bench, and settled with
+   the outputs at 0.55 V instead of 0.89 V. The block run then gave a 24 MHz
+   natural frequency. The deck now holds the summing nodes' common mode at vcm
+   with equal currents into both nodes, as the summing-node loop does in the
+   channel, and the parameter script refuses a run whose output common mode
+   lies more than 50 mV from vcm. The model then agreed within 0.12 degrees at
+   tt, ss_cold and ff_hot.
+

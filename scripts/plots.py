@@ -19,10 +19,10 @@ OUT = Path("doc/plots")
 STYLE = {"figsize": (5.5, 3.4), "dpi": 110}
 
 
-def run_folder(bench, corner="tt"):
-    folder = RUNS / f"rotator.sim.{bench}" / "spec" / bench / corner
+def run_folder(bench):
+    folder = RUNS / f"rotator.sim.{bench}" / "spec" / bench / "tt"
     if not folder.is_dir():
-        sys.exit(f"plots: run `make sim BENCH={bench} CORNER={corner}` first ({folder} is missing)")
+        sys.exit(f"plots: run `make sim BENCH={bench}` first ({folder} is missing)")
     return folder
 
 
@@ -86,7 +86,10 @@ def wake():
 def model():
     figure, axes = plt.subplots(**STYLE)
     for corner, marker in (("tt", "o"), ("ss_cold", "s"), ("ff_hot", "^")):
-        table = read_table(run_folder("model", corner) / "comparison.txt")
+        folder = Path(f"build/sim-plots-model-{corner}/spec/model/{corner}")
+        if not folder.is_dir():
+            sys.exit(f"plots: run `make plots` first ({folder} is missing)")
+        table = read_table(folder / "comparison.txt")
         error = (table["model_deg"] - table["channel_deg"] + 180) % 360 - 180
         axes.plot(table["state"], error, marker=marker, label=corner)
     for limit in (-3, 3):

@@ -11,7 +11,9 @@ SystemVerilog sequencer raises READY after wake-up. Every analog block is
 hand-written SPICE on the kit's devices. The OTA with its output common-mode
 loop is also drawn, by a Magic Tcl script from the kit's device generators,
 and every bench that holds it simulates its extracted netlist. The sequencer
-is synthesised onto sky130_fd_sc_hd and simulated at transistor level. The
+is synthesised onto sky130_fd_sc_hd and simulated at transistor level, and
+routed by the kit's stock OpenROAD flow. A real-number SystemVerilog model of
+the macro, with its parameters from block runs, serves chip simulations. The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
@@ -33,11 +35,13 @@ Every figure below comes from the `signoff run` of signoff/rotator.toml that
 bench that holds the OTA, the OTA was simulated from the netlist extracted
 from its drawn layout (capacitance only), and every other block from its
 schematic. The lattice and start-up benches hold no OTA, so their rows are
-schematic alone. The verdict was SIGNOFF OPEN: every transistor row was met
-at every corner and sample, and the model, logic and flow rows are not built
-yet (signoff/pending). The typical column is the range over the
-typical-corner samples, or the one typical run where a row has no samples.
-That CI run took 1592 s of wall time on 8 cores.
+schematic alone. The model row compares the real-number model with the
+transistors, the logic rows come from Icarus, and the flow rows from the
+kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row was
+met at every corner and sample, and the two stretch rows, which gate nothing,
+were missed (signoff/pending lists them). The typical column is the range
+over the typical-corner samples, or the one typical run where a row has no
+samples. That CI run took 1083 s of wall time on 8 cores.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -55,9 +59,13 @@ That CI run took 1592 s of wall time on 8 cores.
 | wake_phase, phase 1 us after PD release against its final value, at mid VT | at most 2 deg | 0.001 to 0.002 deg | 0.002 deg | ss_hot, sample 4 | extracted OTA | met |
 | active_power, typical corner | at most 7 mW | 3.64 mW | | tt | extracted OTA | met |
 | pd_current, PD high and CLK running, ff_hot | at most 2 uA | | 0.92 uA | ff_hot, sample 4 | extracted OTA | met |
-| model_phase | at most 3 deg | | | | | not built (pending) |
-| logic_bench, logic_checks, logic_reset | 0 failures, 1 check or more, 0 unknown outputs | | | | | not built (pending) |
-| flow_setup, flow_hold, flow_routing | 0 ns or more, 0 violations | | | | | not built (pending) |
+| model_phase, model against the transistors, worst state at mid VT | at most 3 deg | 0.12 deg | | tt | model, extracted OTA | met |
+| logic_bench, failed checks of the sequencer's bench and reset test | 0 | 0 | | | Icarus | met |
+| logic_checks, checks made | at least 1 | 261 | | | Icarus | met |
+| logic_reset, outputs unknown after reset, RTL and synthesised cells | 0 | 0 | | | Icarus | met |
+| flow_setup, worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 17.87 ns | | | OpenROAD | met |
+| flow_hold, worst hold slack, the same | at least 0 ns | 0.104 ns | | | OpenROAD | met |
+| flow_routing, detailed-routing violations | 0 | 0 | | | OpenROAD | met |
 | input_noise at 5 MHz, estimated from .noise, worst of states 1000 and 1010 at mid VT and VT = VDD (stretch) | at most 10 nV/rtHz | 41.8 nV/rtHz | 57.1 nV/rtHz | ss_hot, state 1000, mid VT | extracted OTA | missed |
 | hd3 at 200 mVpp differential input, the same four cases (stretch) | at most -50 dBc | -45.9 dBc | -44.8 dBc | ss_cold, state 1010, mid VT | extracted OTA | missed |
 
@@ -70,16 +78,19 @@ feedback network, the rated load, 0.5 pF on each summing node and a fixed
 bias from the bench, was 75.9 deg at tt, 88.2 deg at ss_cold and 64.8 deg at
 ff_hot, against the specification's 60 deg.
 
-Both planted circuit faults were caught in the same run: the Miller
-capacitors drawn a tenth of their area by the layout script fail LVS of the
-OTA, and a miswired start-up injector fails bias_startup.
+The four planted faults were caught in the same run: the Miller capacitors
+drawn a tenth of their area by the layout script fail LVS of the OTA, a
+miswired start-up injector fails bias_startup, a decoder enable taken from
+the wrong pin fails model_phase (9.5 deg when the model bench was run by hand
+on a patched copy), and a synchroniser without its asynchronous clear fails
+logic_bench.
 
-Every locked row also held at fourteen crossed corners within the
+Every transistor row also held at fourteen crossed corners within the
 specification's ranges (slow devices at 1.98 V, fast devices at 1.62 V, fast
 devices with high passives, slow devices with low passives, sf and fs), each
 bench run once without mismatch on 2026-12-20 with the extracted OTA, as
-`make crossings` repeats them. The datasheet lists the worst crossing of
-each row.
+`make crossings` repeats them, before the reference monitor's pull-up was
+changed. The datasheet lists the worst crossing of each row.
 
 ## Commands
 
@@ -88,7 +99,10 @@ each row.
 | `make rotate` | Synthesises the sequencer, writes its transistor netlist, draws the OTA, and runs the main bench (the whole channel with the sequencer, eight states at mid VT) at the typical corner |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/, then prints signoff/pending. This is what `.ci/run` calls |
 
-`make sim BENCH=coverage CORNER=ss_hot SAMPLES=10` runs any bench at any corner,
+`make model` writes the real-number model's parameter file at tt into
+build/model/rotator.tt.params and compares the model with the transistors,
+`make logic` runs the sequencer's bench and reset test, and `make flow` routes
+the sequencer. `make sim BENCH=coverage CORNER=ss_hot SAMPLES=10` runs any bench at any corner,
 `make layout` draws the OTA into build/gds/ota.gds, `make plots` redraws the
 datasheet's curves from typical-corner runs and the layout plot, and
 `make crossings` runs each short bench at the fourteen crossed corners of
@@ -102,7 +116,9 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints. It also needs ngspice 45, Yosys with
 read_slang, Magic, Netgen and KLayout (signoff runs the drawn cell's DRC, LVS
-and extraction with them), the sky130A kit under PDK_ROOT, GNU make and
+and extraction with them), Icarus Verilog 13 for the model and the sequencer's
+benches, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default
+/opt/orfs/flow), the sky130A kit under PDK_ROOT, GNU make and
 Python 3.11 with the packages of requirements.txt (requirements-plots.txt for
 `make plots`, and the klayout module of $PYTHON_EXE for the layout plot).
 `.ci/run` installs the Python packages into build/venv and checks that the
@@ -115,9 +131,11 @@ other tools are present.
 | spice/ | One leaf block a file (bias, lattice, follower, quadrature, gm_unit, decoder, ota, sumloop, feedback) and the parents transconductor, frontend, rotator_core and rotator |
 | layout/ | The Magic Tcl script that draws the OTA |
 | rtl/ | The wake-up sequencer |
+| model/ | The real-number SystemVerilog model, its parameter script and the block decks that script runs |
+| flow/ | The OpenROAD flow configuration, constraints and script for the sequencer |
 | scripts/ | Synthesis script, the netlister that writes the sequencer's transistor netlist from the kit's cell SPICE, and the plot scripts |
-| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice) and the crossed corners (crossed.toml) |
-| measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth and harmonics |
+| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice) and the crossed corners (crossed.toml), and the SystemVerilog testbenches of the model and the sequencer |
+| measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth and harmonics, and the commands of the model, logic and flow benches |
 | tests/ | Tests of the measurements, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | The channel's configuration (kind models), the OTA's (kind analog), the locked limits and the pending list |
 | doc/ | Datasheet, design review table, design failures and the datasheet's plots |

@@ -139,8 +139,8 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-20 in a clean clone at the commit that added the model, the
-sequencer's bench and its flow. That run ended SIGNOFF PASS, and the two
+made on 2026-12-20 in a clean clone after the model, the sequencer's bench
+and its flow were added. That run ended SIGNOFF PASS, and the two
 stretch rows, which gate nothing, were missed. The source column says whether
 the row's bench held the OTA extracted from its layout, with every other block
 from its schematic, or held schematic blocks only. Typical is the range over the

@@ -41,7 +41,7 @@ kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row was
 met at every corner and sample, and the two stretch rows, which gate nothing,
 were missed (signoff/pending lists them). The typical column is the range
 over the typical-corner samples, or the one typical run where a row has no
-samples. That CI run took 1083 s of wall time on 8 cores.
+samples. That CI run took 1021 s of wall time on 8 cores.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|

@@ -48,6 +48,7 @@ alterparam guess_cmloop = $guess_cmloop
 alterparam guess_drain = $guess_drain
 let supply = v(vdd)
 set vsup = "$&supply"
+reset
 
 * mid VT, where the lattice phase lies halfway between its two ends
 alter vvt dc = 0

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -6,7 +7,8 @@ from pathlib import Path
 import pytest
 
 import logic
-from phase import MeasureError
+from phase import MeasureError, wrap
+from test_model import CODES, expected_response, read_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
@@ -128,9 +130,21 @@ def test_reset_finds_unclearable_timeline(tmp_path):
 
 
 def test_logic_clean(tmp_path):
-    counts = logic_counts(tmp_path, SEQUENCER)
+    log = logic.simulate(tmp_path, "logic", [ROOT / "benches" / "logic_tb.sv", ROOT / "model" / "rotator.sv", SEQUENCER],
+                         [f"+params={PARAMETERS}", f"+vt={logic.VT}"])
+    counts = logic.read_bench(log, logic.LOGIC)
     assert counts["logic failures"] == 0
     assert counts["logic checks"] > 100
+
+    # the bench's own phase fit against the model's equations in the frequency domain
+    values, table = read_parameters(PARAMETERS)
+    reference = expected_response(values, table, logic.VT, "1000")[1]
+    found = re.findall(r"^state (\d{4}): phase (\S+) deg from state 1000, gain (\S+)$", log, re.M)
+    assert [code for code, _, _ in found] == CODES
+    for code, phase, gain in found:
+        expected_db, expected_phase = expected_response(values, table, logic.VT, code)
+        assert abs(wrap(float(phase) - (expected_phase - reference))) < 0.1
+        assert float(gain) == pytest.approx(10 ** (expected_db / 20), rel=0.01)
 
 
 def test_logic_finds_planted_fault(tmp_path):

@@ -7,7 +7,7 @@ BENCH ?= rotate
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow
+.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow breakdown
 
 all: build/sequencer.spice
 
@@ -39,6 +39,11 @@ logic: all layout
 # sequencer through the stock OpenROAD flow on sky130hd
 flow:
 	signoff sim signoff/rotator.toml flow --corner tt --samples 0 --out build/sim-flow
+
+# input-referred noise of each block at tt, outside CI
+breakdown: all layout
+	signoff sim signoff/rotator.toml noise --corner tt --samples 0 --out build/sim-breakdown
+	$(PYTHON) measure/breakdown.py build/sim-breakdown/spec/noise/tt | tee build/breakdown.txt
 
 # corners within the specified ranges that the locked set leaves out
 CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low \

@@ -1,4 +1,4 @@
-noise: input-referred noise at 5 MHz, states 1000 and 1010, at mid VT and at VT = VDD
+noise: input-referred noise at 5 MHz, states 1000, 1010, 0010 and 1110, at mid VT and at VT = VDD
 .include ../spice/rotator_core.spice
 .include fixture.spice
 .param vicm=0.55 code1=1 code2=0 code3=0 code4=0
@@ -88,19 +88,24 @@ let vt_mid = ($lower + $upper) / 2
 print vt_mid
 set vtmid = "$&vt_mid"
 
-* axis 1000 and diagonal 1010, each at mid VT and at VT = VDD
-set cases = ( axis_mid axis_vdd diagonal_mid diagonal_vdd )
-set code3list = ( 0 0 1 1 )
-set vtlist = ( $vtmid $vsup $vtmid $vsup )
+* every state up to polarity, each at mid VT and at VT = VDD
+set cases = ( state1000_mid state1000_vdd state1010_mid state1010_vdd state0010_mid state0010_vdd state1110_mid state1110_vdd )
+set code1list = ( 1 1 1 1 0 0 1 1 )
+set code2list = ( 0 0 0 0 0 0 1 1 )
+set code3list = ( 0 0 1 1 1 1 1 1 )
+set vtlist = ( $vtmid $vsup $vtmid $vsup $vtmid $vsup $vtmid $vsup )
 set count = 0
 foreach case $cases
   set number = $count
   let index = $count + 1
   set count = "$&index"
+  alterparam code1 = $code1list[$&index]
+  alterparam code2 = $code2list[$&index]
   alterparam code3 = $code3list[$&index]
   reset
   alter vvt dc = $vtlist[$&index]
-  noise v(outp,outn) vsignal lin 1 5e6 5e6
+  noise v(outp,outn) vsignal lin 1 5e6 5e6 1
+  print all > breakdown_{$case}.txt
   let level = inoise_spectrum * 1e9
   set level_nv = "$&level"
   echo "case $number $level_nv"

@@ -8,7 +8,9 @@ from phase import MeasureError, read_table, tagged_lines
 from run import main, show
 
 FREQUENCY = 5e6
-CASES = ("axis_mid", "axis_vdd", "diagonal_mid", "diagonal_vdd")
+# every state up to polarity, at mid VT and at VT = VDD
+STATES = ("1000", "1010", "0010", "1110")
+CASES = tuple(f"state{state}_{tuning}" for state in STATES for tuning in ("mid", "vdd"))
 
 
 def harmonics(time, signal, frequency, start, periods, orders=(1, 3)):

@@ -142,8 +142,8 @@ def test_third_harmonic_known_level():
 
 
 def test_worst_third_harmonic_is_the_highest():
-    assert worst({"axis_mid": -62.0, "diagonal_mid": -45.9}) == pytest.approx(-45.9)
-    assert worst({"diagonal_mid": -45.9, "axis_mid": -62.0}) == pytest.approx(-45.9)
+    assert worst({"state1000_mid": -62.0, "state0010_mid": -43.3}) == pytest.approx(-43.3)
+    assert worst({"state0010_mid": -43.3, "state1000_mid": -62.0}) == pytest.approx(-43.3)
 
 
 def test_worst_of_no_cases_fails():
@@ -166,17 +166,20 @@ def hd3_figures(folder):
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
 
-@pytest.mark.parametrize("levels", [(-40.0, -55.0, -48.0, -62.0), (-62.0, -48.0, -55.0, -40.0)])
+HD3_LEVELS = (-62.0, -57.8, -45.9, -57.1, -43.3, -55.8, -46.6, -57.0)
+
+
+@pytest.mark.parametrize("levels", [HD3_LEVELS, HD3_LEVELS[::-1]])
 def test_hd3_post_known_cases(tmp_path, levels):
     write_hd3_cases(tmp_path, dict(zip(HD3_CASES, levels)))
     figures = hd3_figures(tmp_path)
     for case, level in zip(HD3_CASES, levels):
         assert figures[f"hd3_{case}_dbc"] == pytest.approx(level, abs=0.1)
-    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-43.3, abs=0.1)
 
 
 def test_hd3_post_missing_case_fails(tmp_path):
-    write_hd3_cases(tmp_path, dict(zip(HD3_CASES[:3], (-40.0, -55.0, -48.0))))
+    write_hd3_cases(tmp_path, dict(zip(HD3_CASES[:-1], HD3_LEVELS[:-1])))
     assert run_post("spectrum.py", tmp_path).returncode != 0
 
 
@@ -189,7 +192,10 @@ def write_noise_cases(folder, levels):
     (folder / "run.log").write_text("vt_mid = 1.346\n" + "\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("levels", [(41.8, 20.9, 39.5, 38.9), (20.9, 39.5, 38.9, 41.8)])
+NOISE_LEVELS = (41.8, 39.5, 41.2, 39.0, 20.9, 38.9, 40.3, 38.2)
+
+
+@pytest.mark.parametrize("levels", [NOISE_LEVELS, NOISE_LEVELS[::-1]])
 def test_noise_post_known_cases(tmp_path, levels):
     write_noise_cases(tmp_path, levels)
     done = run_post("noise.py", tmp_path)
@@ -201,12 +207,13 @@ def test_noise_post_known_cases(tmp_path, levels):
 
 
 def test_noise_post_missing_case_fails(tmp_path):
-    write_noise_cases(tmp_path, (41.8, 20.9, 39.5))
+    write_noise_cases(tmp_path, NOISE_LEVELS[:-1])
     assert run_post("noise.py", tmp_path).returncode != 0
 
 
 def test_noise_post_garbled_fails(tmp_path):
-    (tmp_path / "run.log").write_text("case 0 41.8\ncase 1 nan-ish\ncase 2 39.5\ncase 3 38.9\n")
+    lines = [f"case {index} {'nan-ish' if index == 1 else level}" for index, level in enumerate(NOISE_LEVELS)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     assert run_post("noise.py", tmp_path).returncode != 0
 
 

@@ -1,6 +1,5 @@
 import cmath
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -76,10 +75,7 @@ def run_model(folder, parameter_file, tuning):
 
 # the model in icarus
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
-
-@needs_icarus
 def test_model_follows_its_equations(tmp_path):
     from phase import read_table
 
@@ -93,7 +89,6 @@ def test_model_follows_its_equations(tmp_path):
         assert gain == pytest.approx(expected_gain, abs=0.05)
 
 
-@needs_icarus
 def test_model_tuning_moves_the_phase(tmp_path):
     values, table = read_parameters(CASES / "rotator.params")
     low = expected_response(values, table, 0.0, "1000")[1]
@@ -101,14 +96,12 @@ def test_model_tuning_moves_the_phase(tmp_path):
     assert abs(wrap(high - low)) > 40
 
 
-@needs_icarus
 def test_model_stops_without_parameters(tmp_path):
     run, _ = run_model(tmp_path, tmp_path / "absent.params", 1.3)
     assert "FATAL" in run.stdout + run.stderr
     assert "cannot read" in run.stdout + run.stderr
 
 
-@needs_icarus
 def test_model_stops_on_a_missing_parameter(tmp_path):
     lines = (CASES / "rotator.params").read_text().splitlines()
     short = tmp_path / "short.params"
@@ -118,7 +111,6 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     assert "missing" in run.stdout + run.stderr
 
 
-@needs_icarus
 def test_model_stops_on_a_garbled_parameter(tmp_path):
     text = (CASES / "rotator.params").read_text().replace("follower_gain 0.96", "follower_gain")
     garbled = tmp_path / "garbled.params"

@@ -75,7 +75,6 @@ def run_model(folder, parameter_file, tuning):
 
 # the model in icarus
 
-
 def test_model_follows_its_equations(tmp_path):
     from phase import read_table
 

@@ -496,18 +496,22 @@ Lattice
    1.27 and 1.40 V.
 
 Follower
-   pfet_01v8_lvt source followers (W=120, L=0.5) in their own n-wells with the
-   body on the source carry about 250 uA per side from pfet_01v8 mirrors on
-   pbias. The output sits at 0.95 V (ff_hot, input 0.50 V) to 1.29 V
-   (ss_cold, input 0.60 V), which is the DC level of every transconductor gate.
+   pfet_01v8_lvt source followers (W=960, L=1) in their own n-wells with the
+   body on the source carry about 480 uA per side at tt from pfet_01v8 mirrors
+   of 50 pbias units. At L=1 the device gives about 5.5 mS, against 4.6 mS at
+   L=0.5 for the same current and source-gate voltage. The output sits at
+   0.94 V (ff_hot, input 0.50 V) to 1.31 V (ss_cold, input 0.60 V), which is
+   the DC level of every transconductor gate.
 
 Quadrature network
-   The I path is a series res_high_po of 2.5 kOhm with one 6.36 pF MIM unit
-   across ip and in (12.7 pF per side in differential mode). The Q path is two
-   MIM units in series with each output and a 2.5 kOhm shunt to cm, the
-   midpoint of two 20 kOhm resistors between the follower outputs, so I and Q
-   gates share one DC level. f0 is 5.0 MHz at tt and moves from 3.9 MHz
-   (ss_hot) to 6.7 MHz (ff_cold) with the resistor and capacitor corners.
+   The I path is a series res_high_po of 1.2 kOhm with eight 1.66 pF MIM units
+   across ip and in (26.5 pF per side in differential mode). The Q path is
+   sixteen MIM units in series with each output and a 1.2 kOhm shunt to cm,
+   the midpoint of two 20 kOhm resistors between the follower outputs, so I
+   and Q gates share one DC level. Every unit is 28.64 um a side, and the 40
+   units (32,800 um2) fit one common-centroid array. f0 is 5.0 MHz at tt and
+   moves from 3.8 MHz (ss_hot) to 6.7 MHz (ff_cold) with the resistor and
+   capacitor corners.
 
 Transconductor unit
    An nfet_01v8 pair (W=16, L=0.25) with split 20 uA tails (W=8, L=1, Vdsat

@@ -1,8 +1,19 @@
 .subckt lattice inp inn outp outn vt vss
 
-* straight arms, 3.6 kOhm
-xrp inp outp vss sky130_fd_pr__res_high_po w=1.41 l=14.5
-xrn inn outn vss sky130_fd_pr__res_high_po w=1.41 l=14.5
+* straight arms, 3.6 kOhm in six segments
+* each segment lies across its own shunt, so every middle node has a DC path when VT is low
+xrp1 inp midp1 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrp2 midp1 midp2 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrp3 midp2 midp3 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrp4 midp3 midp4 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrp5 midp4 midp5 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrp6 midp5 outp vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrn1 inn midn1 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrn2 midn1 midn2 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrn3 midn2 midn3 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrn4 midn3 midn4 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrn5 midn4 midn5 vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xrn6 midn5 outn vss sky130_fd_pr__res_high_po w=2.85 l=4.03
 
 * triode shunts, six in series per arm, about 350 Ohm at VT = VDD and tt
 * Each device carries a sixth of the arm's swing, because the conductance of a single

@@ -24,11 +24,15 @@ xsumpull preturn summirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.
 xsumcap preturn vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * wake-up preset of preturn
-* while rst is high preturn sits on a replica return source carrying 40 uA, because
-* the integrator alone needs microseconds to leave the power-down clamp
-xpresetdiode preset preset vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpresetsink presetsink nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpresetenable preset rst presetsink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* while rst is high preturn sits on a copy of one return source that carries the tail share of that
+* return, because the integrator alone needs microseconds to leave the power-down clamp
+xpresetdiode preset preset presetsource vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpresetdegeneration presetsource presetsupply vss sky130_fd_pr__res_high_po w=1.41 l=30
+xpresetsupply presetsupply pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpresetsink1 presetsink nbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpresetsink2 presetsink nbias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpresetcancel presetsink nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpresetenable preset rst presetsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpresetconnect preset rst preturn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamp

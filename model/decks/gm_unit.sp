@@ -19,9 +19,14 @@ vcm cm 0 {level}
 voutp outp 0 dc 1
 voutn outn 0 dc 1
 
-* return gate from a replica of one tail and one return source
-xtailcopy preturn nbias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreturncopy preturn preturn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* return gate from a replica of one return source and its share of the tail
+xtailcopyswitch preturn vdd tailcopy 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtailcopy1 tailcopy nbias 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xtailcopy2 tailcopy nbias 0 0 sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcancelcopy tailcopy nbias 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xreturncopy preturn preturn returncopy vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xreturncopydegeneration returncopy returncopyswitch 0 sky130_fd_pr__res_high_po w=1.41 l=30
+xreturncopyswitch returncopyswitch 0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .nodeset v(xbias.ncore)=0.7 v(xbias.pcore)=0.65
 

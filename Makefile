@@ -51,25 +51,24 @@ CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_rc_high ff_hot_rc_high ss_cold_rc_
 HOT_CROSSINGS := ff_hot_1v62 ff_hot_rc_high ss_hot_rc_low sf_hot_1v62 sf_hot_1v98 fs_hot_1v62 fs_hot_1v98
 ROTATE_CROSSINGS := ss_cold_rc_low ff_hot_rc_high
 
-# every short bench once at each crossing, figure lines in build/crossings.txt
-crossings: all layout
-	@rm -f build/crossings.txt
-	@for bench in lattice coverage bandwidth stability startup wake pd rotate; do \
-	  case $$bench in \
-	    pd) corners="$(HOT_CROSSINGS)" ;; \
-	    rotate) corners="$(ROTATE_CROSSINGS)" ;; \
-	    *) corners="$(CROSSINGS)" ;; \
-	  esac; \
-	  at=""; \
-	  if [ $$bench = lattice ]; then at="--at vicm=0.5,0.6"; fi; \
-	  for corner in $$corners; do \
-	    signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 $$at \
-	      --out build/sim-cross-$$bench-$$corner > build/sim-cross-$$bench-$$corner.log 2>&1; \
-	    grep "^$$bench $$corner" build/sim-cross-$$bench-$$corner.log >> build/crossings.txt \
-	      || echo "$$bench $$corner: no figures, see build/sim-cross-$$bench-$$corner.log" >> build/crossings.txt; \
-	  done; \
-	done
+SHORT_BENCHES := lattice coverage bandwidth stability startup wake
+CROSSED_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(SHORT_BENCHES),build/crossed/$(bench)-$(corner).txt)) \
+	$(foreach corner,$(HOT_CROSSINGS),build/crossed/pd-$(corner).txt) \
+	$(foreach corner,$(ROTATE_CROSSINGS),build/crossed/rotate-$(corner).txt)
+
+# every short bench once at each crossing, figure lines in build/crossings.txt; make -j runs them side by side
+crossings: $(CROSSED_RUNS)
+	@cat $(CROSSED_RUNS) > build/crossings.txt
 	@cat build/crossings.txt
+
+build/crossed/%.txt: build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.spice benches/*.sp benches/*.spice) benches/crossed.toml
+	@mkdir -p build/crossed
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	at=""; if [ $$bench = lattice ]; then at="--at vicm=0.5,0.6"; fi; \
+	signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 $$at \
+	  --out build/sim-cross-$* > build/sim-cross-$*.log 2>&1; \
+	grep "^$$bench $$corner" build/sim-cross-$*.log > $@ \
+	  || echo "$$bench $$corner: no figures, see build/sim-cross-$*.log" > $@
 
 test:
 	$(PYTHON) -m pytest -q tests

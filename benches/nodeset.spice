@@ -8,6 +8,13 @@
 * reference lines
 .nodeset v(xcore.nbias)={guess_nbias} v(xcore.pbias)={guess_pbias}
 
+* lattice nodes
+* no DC current flows in the lattice, so every node of its arms sits at the input common mode,
+* and without these guesses the six shunts in series sent Newton to gmin stepping at most VT points
+.nodeset v(inp)={vicm} v(inn)={vicm} v(xcore.xfrontend.latp)={vicm} v(xcore.xfrontend.latn)={vicm}
+.nodeset v(xcore.xfrontend.xlattice.midp1)={vicm} v(xcore.xfrontend.xlattice.midp2)={vicm} v(xcore.xfrontend.xlattice.midp3)={vicm} v(xcore.xfrontend.xlattice.midp4)={vicm} v(xcore.xfrontend.xlattice.midp5)={vicm}
+.nodeset v(xcore.xfrontend.xlattice.midn1)={vicm} v(xcore.xfrontend.xlattice.midn2)={vicm} v(xcore.xfrontend.xlattice.midn3)={vicm} v(xcore.xfrontend.xlattice.midn4)={vicm} v(xcore.xfrontend.xlattice.midn5)={vicm}
+
 * common-mode loops
 .nodeset v(xcore.sump)={guess_sum} v(xcore.sumn)={guess_sum} v(xcore.cmloop)={guess_cmloop}
 .nodeset v(xcore.xfrontend.xgmi.xunit1.left_drain)={guess_drain} v(xcore.xfrontend.xgmi.xunit1.right_drain)={guess_drain}
@@ -24,6 +31,9 @@
 .nodeset v(xcore.xfrontend.xgmq.xunit5.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit5.right_drain)={guess_drain}
 .nodeset v(xcore.xfrontend.xgmq.xunit6.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit6.right_drain)={guess_drain}
 .nodeset v(xcore.xfrontend.xgmq.xunit7.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit7.right_drain)={guess_drain}
+
+* replica drains, between two 80 kOhm resistors to the summing nodes
+.nodeset v(xcore.xfrontend.xgmi.replica_drain)={guess_sum} v(xcore.xfrontend.xgmq.replica_drain)={guess_sum}
 
 * decoder levels
 .nodeset v(xcore.xfrontend.i5on)={code1*vdd} v(xcore.xfrontend.xdecoder.i5on_b)={(1-code1)*vdd}

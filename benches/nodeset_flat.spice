@@ -7,6 +7,13 @@
 * reference lines
 .nodeset v(nbias)={guess_nbias} v(pbias)={guess_pbias}
 
+* lattice nodes
+* no DC current flows in the lattice, so every node of its arms sits at the input common mode,
+* and without these guesses the six shunts in series sent Newton to gmin stepping at most VT points
+.nodeset v(inp)={vicm} v(inn)={vicm} v(xfrontend.latp)={vicm} v(xfrontend.latn)={vicm}
+.nodeset v(xfrontend.xlattice.midp1)={vicm} v(xfrontend.xlattice.midp2)={vicm} v(xfrontend.xlattice.midp3)={vicm} v(xfrontend.xlattice.midp4)={vicm} v(xfrontend.xlattice.midp5)={vicm}
+.nodeset v(xfrontend.xlattice.midn1)={vicm} v(xfrontend.xlattice.midn2)={vicm} v(xfrontend.xlattice.midn3)={vicm} v(xfrontend.xlattice.midn4)={vicm} v(xfrontend.xlattice.midn5)={vicm}
+
 * common-mode loops
 .nodeset v(sump)={guess_sum} v(sumn)={guess_sum} v(outp)={guess_out} v(outn)={guess_out}
 .nodeset v(xfrontend.xgmi.xunit1.left_drain)={guess_drain} v(xfrontend.xgmi.xunit1.right_drain)={guess_drain}
@@ -23,6 +30,9 @@
 .nodeset v(xfrontend.xgmq.xunit5.left_drain)={guess_drain} v(xfrontend.xgmq.xunit5.right_drain)={guess_drain}
 .nodeset v(xfrontend.xgmq.xunit6.left_drain)={guess_drain} v(xfrontend.xgmq.xunit6.right_drain)={guess_drain}
 .nodeset v(xfrontend.xgmq.xunit7.left_drain)={guess_drain} v(xfrontend.xgmq.xunit7.right_drain)={guess_drain}
+
+* replica drains, between two 80 kOhm resistors to the summing nodes
+.nodeset v(xfrontend.xgmi.replica_drain)={guess_sum} v(xfrontend.xgmq.replica_drain)={guess_sum}
 
 * decoder levels
 .nodeset v(xfrontend.i5on)={code1*vdd} v(xfrontend.xdecoder.i5on_b)={(1-code1)*vdd}

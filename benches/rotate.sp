@@ -1,6 +1,7 @@
 rotate: whole channel with the sequencer, eight states at mid VT
 .include ../spice/rotator.spice
 .include fixture.spice
+.include nodeset_chip.spice
 .param vicm=0.55
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 wake: PD release with the sequencer, flip-flops started in bad states
 .include ../spice/rotator.spice
 .include fixture.spice
+.include nodeset_chip.spice
 .param vicm=0.55
 
 vdd vdd 0 {vdd}

@@ -1,0 +1,6 @@
+* operating-point guesses for the decks that place the whole rotator
+* no DC current flows in the lattice, so every node of its arms sits at the input common mode,
+* and without these guesses the six shunts in series sent Newton to gmin stepping at most VT points
+.nodeset v(inp)={vicm} v(inn)={vicm} v(xchip.xcore.xfrontend.latp)={vicm} v(xchip.xcore.xfrontend.latn)={vicm}
+.nodeset v(xchip.xcore.xfrontend.xlattice.midp1)={vicm} v(xchip.xcore.xfrontend.xlattice.midp2)={vicm} v(xchip.xcore.xfrontend.xlattice.midp3)={vicm} v(xchip.xcore.xfrontend.xlattice.midp4)={vicm} v(xchip.xcore.xfrontend.xlattice.midp5)={vicm}
+.nodeset v(xchip.xcore.xfrontend.xlattice.midn1)={vicm} v(xchip.xcore.xfrontend.xlattice.midn2)={vicm} v(xchip.xcore.xfrontend.xlattice.midn3)={vicm} v(xchip.xcore.xfrontend.xlattice.midn4)={vicm} v(xchip.xcore.xfrontend.xlattice.midn5)={vicm}

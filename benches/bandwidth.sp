@@ -48,11 +48,17 @@ let guess = v(outp)
 set guess_out = "$&guess"
 let guess = v(xfrontend.xgmi.xunit1.left_drain)
 set guess_drain = "$&guess"
+let guess = v(xota.stagep)
+set guess_stage = "$&guess"
+let guess = v(xfrontend.xgmi.replica_drain)
+set guess_replica = "$&guess"
 alterparam guess_nbias = $guess_nbias
 alterparam guess_pbias = $guess_pbias
 alterparam guess_sum = $guess_sum
 alterparam guess_out = $guess_out
 alterparam guess_drain = $guess_drain
+alterparam guess_stage = $guess_stage
+alterparam guess_replica = $guess_replica
 
 * axis 1000, diagonal 1010, mute 0000
 set states = ( axis diagonal mute )

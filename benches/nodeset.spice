@@ -3,7 +3,7 @@
 * state (code1 to code4), then resets, because from a cold start Newton creeps out of the
 * reference's zero-current state, wanders through the common-mode loops and, at ff_cold, cycles
 * on the decoder's low outputs, so every operating point fell back to gmin stepping.
-.param guess_nbias={0.4*vdd} guess_pbias={0.36*vdd} guess_sum={0.548*vdd} guess_cmloop={0.658*vdd} guess_drain={0.48*vdd}
+.param guess_nbias={0.4*vdd} guess_pbias={0.36*vdd} guess_sum={0.548*vdd} guess_cmloop={0.658*vdd} guess_drain={0.48*vdd} guess_stage={0.3*vdd} guess_replica={0.55*vdd}
 
 * reference lines
 .nodeset v(xcore.nbias)={guess_nbias} v(xcore.pbias)={guess_pbias}
@@ -32,8 +32,13 @@
 .nodeset v(xcore.xfrontend.xgmq.xunit6.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit6.right_drain)={guess_drain}
 .nodeset v(xcore.xfrontend.xgmq.xunit7.left_drain)={guess_drain} v(xcore.xfrontend.xgmq.xunit7.right_drain)={guess_drain}
 
+* ota first stage
+* its outputs are set by the balance of the input pair and the loads that the output common-mode
+* loop steers, and without a guess every operating point after an alter fell into gmin stepping at ss_cold
+.nodeset v(xcore.xota.stagep)={guess_stage} v(xcore.xota.stagen)={guess_stage}
+
 * replica drains, between two 80 kOhm resistors to the summing nodes
-.nodeset v(xcore.xfrontend.xgmi.replica_drain)={guess_sum} v(xcore.xfrontend.xgmq.replica_drain)={guess_sum}
+.nodeset v(xcore.xfrontend.xgmi.replica_drain)={guess_replica} v(xcore.xfrontend.xgmq.replica_drain)={guess_replica}
 
 * decoder levels
 .nodeset v(xcore.xfrontend.i5on)={code1*vdd} v(xcore.xfrontend.xdecoder.i5on_b)={(1-code1)*vdd}

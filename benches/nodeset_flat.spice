@@ -2,7 +2,7 @@
 * A deck sets the analog guesses from its first operating point and the decoder levels from its
 * state (code1 to code4), then resets, because from a cold start every operating point fell back
 * to gmin stepping.
-.param guess_nbias={0.4*vdd} guess_pbias={0.36*vdd} guess_sum={0.548*vdd} guess_out={0.547*vdd} guess_drain={0.48*vdd}
+.param guess_nbias={0.4*vdd} guess_pbias={0.36*vdd} guess_sum={0.548*vdd} guess_out={0.547*vdd} guess_drain={0.48*vdd} guess_stage={0.3*vdd} guess_replica={0.55*vdd}
 
 * reference lines
 .nodeset v(nbias)={guess_nbias} v(pbias)={guess_pbias}
@@ -31,8 +31,13 @@
 .nodeset v(xfrontend.xgmq.xunit6.left_drain)={guess_drain} v(xfrontend.xgmq.xunit6.right_drain)={guess_drain}
 .nodeset v(xfrontend.xgmq.xunit7.left_drain)={guess_drain} v(xfrontend.xgmq.xunit7.right_drain)={guess_drain}
 
+* ota first stage
+* its outputs are set by the balance of the input pair and the loads that the output common-mode
+* loop steers, and without a guess every operating point after an alter fell into gmin stepping at ss_cold
+.nodeset v(xota.stagep)={guess_stage} v(xota.stagen)={guess_stage}
+
 * replica drains, between two 80 kOhm resistors to the summing nodes
-.nodeset v(xfrontend.xgmi.replica_drain)={guess_sum} v(xfrontend.xgmq.replica_drain)={guess_sum}
+.nodeset v(xfrontend.xgmi.replica_drain)={guess_replica} v(xfrontend.xgmq.replica_drain)={guess_replica}
 
 * decoder levels
 .nodeset v(xfrontend.i5on)={code1*vdd} v(xfrontend.xdecoder.i5on_b)={(1-code1)*vdd}

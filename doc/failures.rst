@@ -109,3 +109,129 @@ False operating point in the model's OTA block run
    lies more than 50 mV from vcm. The model then agreed within 0.12 degrees at
    tt, ss_cold and ff_hot.
 
+
+Noise of the quadrature network
+   In the first design the quadrature network's resistors (2.5 kOhm against
+   12.7 pF per side) gave 12.1 nV/rtHz of the input-referred noise at tt,
+   where the revision's budget allows them 9. The network now has half the
+   impedance, 1.2 kOhm against 26.5 pF per side, written as forty MIM units
+   of 28.64 um (eight across the I outputs and sixteen in series with each Q
+   output, 32,800 um^2). The follower's current was doubled to about 480 uA
+   per side at tt (50 pbias units), so that it loses no more into the heavier
+   load, and its device became W=960, L=1, which keeps the old output level.
+   At tt and mid VT the follower and the network together then gave
+   9.56 nV/rtHz at the input in state 1010 and 8.98 in state 1000, against
+   14.8 and 13.8 before, with a gain of 0.594 from the lattice output to the I
+   and Q lines. No channel total and no power figure were recorded for this
+   step alone.
+
+Third harmonic of the lattice's triode shunts
+   At mid VT the single shunt of each arm (nfet_01v8_lvt, W=3.5, L=0.15)
+   conducts at about 0.25 V of overdrive, and its conductance rises with the
+   drain-source voltage that the echo puts across it. That set the lattice's
+   third harmonic near -47 dBc. The Q path's CR high-pass passes the 15 MHz
+   harmonic at 0.95 where the I path's RC low-pass passes it at 0.32, so the
+   hd3 bench printed -44.8 dBc at ss_cold in state 1010, and a run of all
+   eight states on a copy gave -43.3 dBc at tt and -43.4 at ss_cold in the
+   Q-axis states, against -50. Each arm now holds six nfet_01v8_lvt (W=52,
+   L=0.5) in series, so that each carries a sixth of the swing. Every gate is
+   fed from VT through 0.7 MOhm of res_high_po and held on its own channel by
+   two 0.25 pF MIM capacitors. The lattice's block runs gave -66.5 dBc or
+   better at mid VT over the five corners and input common modes 0.50 to
+   0.60 V, against the -63 dBc budget, 85.8 degrees of range at ss_hot and
+   0.60 V, and a noise share of 4.79 nV/rtHz at tt, over its budget of 4. The
+   cross arms became sixteen 25.45 um MIM units each (21.04 pF), because the
+   kit's generator draws no side above 30 um.
+
+   With VT low every shunt is off, and the five nodes between the devices of
+   an arm had no DC path. Each arm's 3.6 kOhm resistor is now six segments,
+   one across each shunt. The benches also guess these nodes at the input
+   common mode, because without a guess they sent coverage into gmin stepping
+   in state 1000 at low VT.
+
+   The gates settle with a time constant of about 0.5 us. On a copy the phase
+   came within 2 degrees 2.5 us (tt) and 3.0 us (ss_cold) after a VT step
+   from 0 V to mid VT. A run on a copy in states 0010 and 1010 at the quarter
+   and three-quarter phase points gave -63.8 to -69.7 dBc at tt and ss_hot.
+
+Noise of the transconductor units
+   The first unit (nfet_01v8 pair, W=16, L=0.25, split 20 uA tails, 7.1 kOhm
+   between the sources, 85 uS) made about 36 nV/rtHz of the input-referred
+   noise, 12.9 of it in the degeneration resistors, where the revision's
+   budget allows the fourteen units 12. Split tails put their noise straight
+   into the differential current, the return sources ran at small overdrive,
+   and in an axis state the seven muted units still injected the noise of
+   their tails and return sources. The unit now has a low-vt pair (W=64,
+   L=0.35) with two 1.4 kOhm degeneration halves to one 76 uA tail, so the
+   tail's noise stays in the common mode, and a crossed, undegenerated pair of
+   about 3 uA on the drains cancels the pair's third-order term. A muted unit
+   opens its tail on the drain side and its return sources at their common
+   source, while its gates stay on cm and its commutator straight or crossed.
+   The return sources are low-vt with 7.2 kOhm of degeneration, and a device
+   on on_b cancels the channel charge that they draw from preturn when they
+   switch. The summing-node loop needs a return source to steer in every
+   state, so each transconductor holds a replica of one unit half that
+   conducts in every state, mute included, and feeds both summing nodes
+   through 80 kOhm each. The loop's wake-up preset copies one return source
+   with its tail share. The unit's transconductance rose from 170 to 324 uS.
+
+   No noise or HD3 figure of the unit alone was recorded. With the feedback
+   network below, the CI rerun of the landed revision in a clean clone gave
+   16.7 nV/rtHz at tt and 20.6 at ss_hot for the channel. The same rerun
+   showed that at ss_cold the new unit fails Newton in states 1010 and 1100,
+   where the previous unit converged directly. Together with the missing
+   guesses this made coverage take 140 to 1198 s per sample and CI 5705 s.
+   The rerun met every locked row, the 7 mW power row among them, and no
+   power figure of the revision was recorded.
+
+Feedback network for the new unit
+   With the unit's transconductance raised from 170 to 324 uS, the feedback
+   resistors went from 6.0 to 3.1 kOhm and the capacitors from 0.43 to
+   0.83 pF (20.1 um a side), so that the transimpedance and the RfCf pole
+   stayed. The pole must stay above 45 MHz at ss_hot for the bandwidth row.
+   The resistors were then set to 3.2 kOhm (L=12.6) and the capacitors to
+   20 um a side, which keeps the unit's transconductance times the
+   transimpedance within 0.2% of the first unit's at tt. The first design's
+   feedback resistors gave 4.1 nV/rtHz at the input. No figure of the new
+   network alone was recorded, and the CI rerun of the landed revision met
+   every locked row, the bandwidth and the loop margins among them.
+
+Noise stretch row
+   The 10 nV/rtHz stretch row is missed and stays printed with its best
+   figure. The attempts below are its record. Each figure is input-referred
+   at 5 MHz and estimated from .noise, and every run was made on 2026-12-20.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 34 24 20
+
+      * - Attempt
+        - Change
+        - Figure
+        - Run
+      * - First design
+        - Split-tail units, quadrature network at 2.5 kOhm, follower at
+          250 uA per side
+        - 41.8 nV/rtHz at tt, 57.1 at ss_hot
+        - CI run in a clean clone, states 1000 and 1010
+      * - Quadrature network and follower
+        - Network at 1.2 kOhm and 26.5 pF, follower at 480 uA per side
+        - Follower and network 8.98 (state 1000) and 9.56 (state 1010) at
+          tt, from 13.8 and 14.8. No channel total
+        - recorded with the change at tt, mid VT
+      * - Landed revision
+        - Also bootstrapped lattice shunts, switched units with a replica,
+          feedback at 3.2 kOhm
+        - 16.7 nV/rtHz at tt, 20.6 at ss_hot
+        - CI rerun in a clean clone, states 1000, 1010, 0010 and 1110
+
+   During the first design a unit with less degeneration lowered the noise
+   only a little and cost HD3. No figure of it was kept.
+
+   The quadrature resistors alone reach 10 nV/rtHz at ss_hot at 1.25 kOhm. A
+   total of 10 at every corner would need the network near 400 Ohm (about
+   76 pF per side, 95,000 um^2 of MIM) and a follower output resistance near
+   50 Ohm, which takes 1.5 to 2 mA per side. With the rest of the channel
+   that exceeds the 7 mW power row at tt, so the row is out of reach within
+   the specification's power. The datasheet's section Stretch rows gives the
+   landed revision's noise by block.

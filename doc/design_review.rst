@@ -6,10 +6,14 @@ requirements and the plan, and a second time after the first benches were
 planned. Findings 1 to 13 were worked by hand from the kit's model cards and
 Liberty files. Findings 14 to 18 come from a reading of the channel as first
 built (netlists and waveforms), and 19 to 23 from a second reading of the plan
-for the drawn OTA, the model and the logic. The plan carries each fix. No
-limit was eased. The last column names the bench or run of
-``signoff/rotator.toml`` or ``signoff/ota.toml`` that covers the case, and a
-run listed in ``signoff/pending`` still misses its figure.
+for the drawn OTA, the model and the logic. Finding 24 comes from a run of the
+stretch rows on a copy of the finished channel, and 25 to 28 from a reading of
+the plan's revision for linearity and noise and of its next drawn blocks, with
+no circuit simulated. Findings 29 to 33 come from a rerun of CI in a clean
+clone, runs on a copy and a reading of the netlists after the revision landed.
+The plan carries each fix. No limit was eased. The last column names the bench
+or run that covers the case, and a run listed in ``signoff/pending`` still
+misses its figure.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +232,122 @@ run listed in ``signoff/pending`` still misses its figure.
      - The wire loads between blocks (summing nodes, outputs, vcm, preturn)
        stay until the level above the OTA is drawn.
      - stability bench
+   * - 24
+     - The hd3 bench took states 1000 and 1010 only. Run over all eight
+       states at mid VT on a copy, the Q-axis states 0010 and 0011 read
+       -43.3 dBc at tt and -43.4 dBc at ss_cold, where the bench had printed
+       -45.9 and -44.8. The CR high-pass passes the lattice's third harmonic
+       at 0.95 and the RC low-pass at only 0.32.
+     - serious (the printed worst of a stretch row was not the worst)
+     - The hd3 and noise benches take states 1000, 1010, 0010 and 1110, which
+       cover every state up to polarity, each at mid VT and at VT = VDD.
+     - hd3 and noise benches at five corners
+   * - 25
+     - A drawn leaf holding both transconductors would be extracted flat. The
+       model's unit run, which instantiates gm_unit, and the benches' Newton
+       guesses on xunitN.left_drain would then lose their nets, and
+       model_phase and the logic rows would have no figure.
+     - blocking (drawing)
+     - gm_unit stays the drawn leaf and transconductor its schematic parent.
+       The fourteen units are arranged at the level above.
+     - model and logic benches; coverage's Newton guesses
+   * - 26
+     - The kit's MIM generator draws at most 30 um a side and clamps a larger
+       size with only a note. The 51.1 um lattice units and 56.2 um quadrature
+       units would come out as 1.82 pF, LVS would fail on size, and one I unit
+       against four Q units allows no common centroid.
+     - serious
+     - Every MIM capacitor is written as units of at most 30 um before the
+       layout, sixteen 25.45 um units in each lattice cross arm (21.04 pF)
+       and quadrature units of one size.
+     - lattice and coverage benches on the rewritten schematics; LVS of each
+       drawn cell. The lattice, quadrature network and unit are not drawn
+       yet, so only the OTA's LVS runs today.
+   * - 27
+     - With the muted units' tails switched off, the return sources have
+       nothing to balance in mute, the summing-node loop loses its actuator,
+       and pm_summing_cm finds no crossing at any corner. Between active
+       states the loop's integrator (at most 0.67 uA into about 2.9 pF,
+       0.23 V/us) would face up to 60 uA per side of imbalance and move the
+       summing nodes by about 0.36 V into the phase window 0.4 us later.
+     - serious
+     - A switched unit switches its tail and its own return sources together,
+       and each transconductor holds a replica of one unit half that conducts
+       in every state, mute included.
+     - stability bench in mute (pm_summing_cm); rotate bench
+   * - 28
+     - The HD3 budget gave the follower, units and OTA -57 dBc at every
+       corner, but state 1000 at VT = VDD reads -52.6 dBc at ff_cold, and the
+       Q path raises the lattice's harmonic by 1.7 dB (ss) to 3.7 dB (ff)
+       rather than 2.6. A lattice at -60 dBc would leave the output missing
+       the row or meeting it by less than 1 dB.
+     - minor (stretch)
+     - The lattice gets at most -63 dBc at mid VT and the other blocks at
+       most -55 dBc at every corner, read at VT = VDD in the four bench
+       states, which sum in phase to -50.9 dBc.
+     - hd3 bench, four states at two VT points at five corners
+   * - 29
+     - After the revision every AC point of coverage that followed an
+       ``alter`` of VT fell into gmin stepping (53 steppings over 72 points at
+       tt, and 73 at ss_cold of which 52 failed), so coverage took 140 to
+       1198 s per sample and CI 5705 s. Runs on copies found three causes.
+       The lattice's middle nodes had no guess (state 1000 at low VT), the
+       replica drains had no guess (states 1010 and 1100), and at ss_cold the
+       new unit itself fails Newton, because with the previous unit swapped
+       in, or with the new unit's main tail switch held on, states 1010 and
+       1100 converged directly. Paths of 10 MOhm on its floating nodes, muting
+       the gates to vss, a shunt on every node, per-state guesses, a higher
+       iteration limit and holding the cancellation or return switches on
+       did not help.
+     - serious (CI aim, every run four to five times slower)
+     - The benches guess the lattice's middle nodes at the input common mode
+       and the replica drains at the summing nodes, after which all 72 points
+       at tt converged directly. The unit's cause at ss_cold is to be found by
+       bisection and fixed in the circuit, and is not fixed yet.
+     - coverage logs at tt and ss_cold free of gmin stepping after the first
+       operating point; CI's printed wall time
+   * - 30
+     - In mute the summing-node loop steers only the replica's return, so a
+       loop offset beyond about 9 mV would run preturn to VDD and rail the
+       summing nodes for microseconds at unmute. From mute to state 1010 at
+       tt and at ss_cold (three samples) the common mode held within 15 mV in
+       mute, stepped by 0.35 to 0.41 V at the unmute edge and recovered. The
+       output phase was within 0.03 degrees from 0.3 us after the edge, with
+       one sample 5.9 degrees off in the first 0.2 us window.
+     - margin (not shown to fail)
+     - None yet. If a sample rails, preturn is held on its preset while every
+       unit is muted.
+     - unmute bench (``make unmute``), five mismatch samples at ss_cold and
+       ff_hot, outside CI
+   * - 31
+     - Each shunt gate sits behind 0.7 MOhm with about 0.7 pF, a time constant
+       near 0.5 us. On a copy, after a VT step from 0 V to mid VT the phase
+       did not move for 0.5 us and came within 2 degrees after 2.5 us (tt)
+       and 3.0 us (ss_cold), and after a step from mid VT to VDD within 1.2
+       and 1.5 us. The model applied VT at once, and no document gave the
+       settling.
+     - margin (no row, a timing that users need)
+     - The model follows VT with the gates' lag from a lattice block run, and
+       the datasheet gives the settling time.
+     - vtstep bench (``make vtstep``, tt and ss_cold, outside CI); the
+       model's VT lag
+   * - 32
+     - With hd3 read only at mid VT and VDD, the shunts' weak inversion near
+       the bottom of the tuning range could go unseen. Run on a copy in states
+       0010 and 1010 at the quarter and three-quarter phase points, at tt and
+       ss_hot, the channel gave -63.8 to -69.7 dBc.
+     - none at those corners
+     - None, because the row is met at those points.
+     - the run on a copy only, which is not kept as a bench
+   * - 33
+     - The follower (W=960, L=1) loads the lattice with about 0.8 pF per side,
+       which the model's lattice equation and its follower run left out. A
+       comparison on a copy, away from the model row's point, found the
+       model's agreement in phase and gain three times worse than before the
+       revision.
+     - margin (model row still met)
+     - The follower run measures its input admittance and the lattice
+       equation carries it, and the block runs follow the bootstrapped shunts
+       and the unit's new structure.
+     - model bench (model_phase at tt); the model's agreement at tt, ss_cold
+       and ff_hot in the datasheet

@@ -254,52 +254,6 @@ samples. Worst is over the five corners and their samples.
      - tt
      - model and OTA extracted
 
-The noise and HD3 stretch rows are taken in four cases, states 1000 and 1010
-each at mid VT and at VT = VDD, and the worst case is printed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - HD3 at tt (dBc)
-     - Worst HD3 (dBc)
-     - Noise at tt (nV/rtHz)
-     - Worst noise (nV/rtHz)
-   * - 1000, mid VT
-     - -62.0
-     - -54.4 (ff_cold)
-     - 41.8
-     - 57.1 (ss_hot)
-   * - 1000, VT = VDD
-     - -57.8
-     - -52.6 (ff_cold)
-     - 39.5
-     - 56.0 (ss_hot)
-   * - 1010, mid VT
-     - -45.9
-     - -44.8 (ss_cold)
-     - 41.2
-     - 48.7 (ss_hot)
-   * - 1010, VT = VDD
-     - -57.1
-     - -51.8 (ss_cold)
-     - 39.0
-     - 47.8 (ss_hot)
-
-The HD3 stretch row is missed only in state 1010 at mid VT, at every corner.
-Its cause has not been analysed yet, and the miss is listed in
-signoff/pending. Before the benches ran at a tuned lattice (VT = VDD/2,
-shunts off, state 1000) the row read -53.5 dBc at worst.
-
-The noise stretch row is missed by a factor of four to six. A block-level
-.noise run of one transconductor during design, which is not kept as a bench,
-gave about 20 nV/rtHz at the I gates at tt, or about 36 nV/rtHz referred to the
-input, shared about equally by the tails, the pair's flicker noise, the gate
-switches, the return sources and the degeneration. The plan had allotted 11
-nV/rtHz to the transconductors and their return sources together. Less
-degeneration lowers the noise only a little and costs HD3. The figure is an
-estimate from .noise, because ngspice's devices are silent in transient.
-
 The sequencer's rows come from the same run.
 
 .. list-table::
@@ -334,6 +288,177 @@ The sequencer's rows come from the same run.
      - 0 max
      - 0
      - OpenROAD
+
+Stretch rows
+~~~~~~~~~~~~
+
+The noise and hd3 benches take states 1000, 1010, 0010 and 1110, which cover
+every state up to polarity, each at mid VT and at VT = VDD, and print the
+worst of the eight cases. Noise is an estimate from .noise, because ngspice's
+devices are silent in transient. The noise bench keeps the 200 Ohm source
+silent, so the source's own 1.8 nV/rtHz is not part of its figure.
+
+The two stretch rows in the table above belong to the first design, whose
+benches took states 1000 and 1010 only. The lattice, follower, quadrature
+network, transconductor unit and feedback network have since been revised for
+linearity and noise. In a CI run of the revised channel in a clean clone on
+2026-12-20 (OTA extracted) the noise row read 16.7 nV/rtHz at tt and
+20.6 nV/rtHz at ss_hot, against 41.8 and 57.1 for the first design.
+
+The revision's cases at tt are given below. The noise column comes from
+``make breakdown`` and the HD3 column from ``signoff sim signoff/rotator.toml
+hd3 --corner tt --samples 0``, both run on 2026-12-20 with schematic blocks
+and the extracted OTA. Mid VT was 1.270 V in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Noise at tt (nV/rtHz)
+     - HD3 at tt (dBc)
+   * - 1000, mid VT
+     - 15.13
+     - -80.7
+   * - 1000, VT = VDD
+     - 13.81
+     - -78.5
+   * - 1010, mid VT
+     - 16.72
+     - -64.5
+   * - 1010, VT = VDD
+     - 15.35
+     - -69.9
+   * - 0010, mid VT
+     - 15.14
+     - -64.0
+   * - 0010, VT = VDD
+     - 13.83
+     - -71.6
+   * - 1110, mid VT
+     - 16.12
+     - -68.2
+   * - 1110, VT = VDD
+     - 14.79
+     - -70.4
+
+The third harmonic is made in the lattice at mid VT, where the triode shunts
+conduct at small overdrive and their conductance follows the echo across them.
+The I path's RC low-pass attenuates the 15 MHz harmonic while the Q path's CR
+high-pass passes it nearly whole, so the states that use Q units read worst.
+With one shunt per arm the first design read -44.8 dBc at ss_cold in state
+1010. Each shunt is now six bootstrapped devices in series, and the worst case
+at tt reads -64.0 dBc (state 0010, mid VT) against the -50 dBc row. This
+datasheet gives the revision's HD3 at tt only.
+
+The noise row is missed. The table below splits the input-referred noise at
+5 MHz, tt and mid VT by block, from the same ``make breakdown`` run (the noise
+bench's per-device output of each .noise run, summed by block in
+measure/breakdown.py). A row that groups several blocks gives the root sum of
+their squares. The budget is the one the revision was designed to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 12
+
+   * - Block (nV/rtHz)
+     - Budget at tt
+     - 1000
+     - 1010
+     - 0010
+     - 1110
+   * - Source, 200 Ohm
+     - 1.8
+     - silent
+     - silent
+     - silent
+     - silent
+   * - Lattice
+     - 4
+     - 4.79
+     - 4.79
+     - 4.79
+     - 4.79
+   * - Quadrature network
+     - 9
+     - 8.05
+     - 8.70
+     - 8.17
+     - 7.48
+   * - Transconductors, I and Q
+     - 12
+     - 10.34
+     - 12.11
+     - 10.28
+     - 12.11
+   * - Follower, OTA and feedback
+     - 8
+     - 5.84
+     - 5.86
+     - 5.81
+     - 5.86
+   * - Bias, decoder, summing-node loop, load and pins
+     -
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+   * - Total
+     - 18, and at most 25 at every corner
+     - 15.13
+     - 16.72
+     - 15.14
+     - 16.12
+
+At VT = VDD every case is lower (13.81 to 15.35 nV/rtHz), and the lattice
+gives 3.03. In state 1010 the follower gives 4.08, the OTA 3.15 and the
+feedback 2.80. The lattice is over its share in every state at mid VT
+and the transconductors are just over theirs in the diagonal states, while the
+total, with the source added, stays under 18. A muted group adds only its
+replica's two 80 kOhm feeds (0.57 nV/rtHz), because its tails and return
+sources are switched off. Within the transconductors the shares are as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, I and Q together (nV/rtHz)
+     - 1000, mid VT
+     - 1010, mid VT
+   * - Degeneration resistors
+     - 6.50
+     - 7.63
+   * - Input pairs
+     - 5.92
+     - 6.92
+   * - Return-source degeneration
+     - 3.53
+     - 4.13
+   * - Cancellation pairs
+     - 2.81
+     - 3.29
+   * - Gate switches
+     - 2.16
+     - 2.55
+   * - Return sources
+     - 2.01
+     - 2.36
+   * - Replica feeds
+     - 0.81
+     - 0.79
+   * - Commutators
+     - 0.10
+     - 0.11
+
+The common tails give less than 0.01 nV/rtHz, because their noise reaches both
+summing nodes alike.
+
+The 10 nV/rtHz row is out of reach within the 7 mW power row. The quadrature
+network alone gives 7.5 to 8.7 nV/rtHz at tt, and more at ss_hot. A total of
+10 at every corner would take a network of much lower impedance, driven by a
+follower with several times its present current, and with the rest of the
+channel that exceeds 7 mW at tt. The row therefore stays printed as missed
+with its best figure. Design failures (Noise stretch row) records the
+attempts behind it.
 
 OTA alone
 ~~~~~~~~~

@@ -293,17 +293,18 @@ misses its figure.
        1198 s per sample and CI 5705 s. Runs on copies found three causes.
        The lattice's middle nodes had no guess (state 1000 at low VT), the
        replica drains had no guess (states 1010 and 1100), and at ss_cold the
-       new unit itself fails Newton, because with the previous unit swapped
+       new unit seemed to fail Newton, because with the previous unit swapped
        in, or with the new unit's main tail switch held on, states 1010 and
-       1100 converged directly. Paths of 10 MOhm on its floating nodes, muting
-       the gates to vss, a shunt on every node, per-state guesses, a higher
-       iteration limit and holding the cancellation or return switches on
-       did not help.
+       1100 converged directly.
      - serious (CI aim, every run four to five times slower)
      - The benches guess the lattice's middle nodes at the input common mode
-       and the replica drains at the summing nodes, after which all 72 points
-       at tt converged directly. The unit's cause at ss_cold is to be found by
-       bisection and fixed in the circuit, and is not fixed yet.
+       and take the replica drains and the OTA's first-stage outputs from
+       their first operating point. The third cause was not in the unit. A
+       run with every node guessed converged, and removing guesses group by
+       group left the OTA's stagep and stagen as the two that ss_cold needs.
+       No node of a muted unit floats (its pair's channel holds it at the
+       summing nodes' level), so the unit was not changed. Coverage at
+       ss_cold then took 104 s instead of 584 s.
      - coverage logs at tt and ss_cold free of gmin stepping after the first
        operating point; CI's printed wall time
    * - 30

@@ -178,9 +178,10 @@ Noise of the transconductor units
    No noise or HD3 figure of the unit alone was recorded. With the feedback
    network below, the CI rerun of the landed revision in a clean clone gave
    16.7 nV/rtHz at tt and 20.6 at ss_hot for the channel. The same rerun
-   showed that at ss_cold the new unit fails Newton in states 1010 and 1100,
-   where the previous unit converged directly. Together with the missing
-   guesses this made coverage take 140 to 1198 s per sample and CI 5705 s.
+   showed that at ss_cold the benches fell into gmin stepping in states 1010
+   and 1100, where the previous unit converged directly, which made coverage
+   take 140 to 1198 s per sample and CI 5705 s (see Gmin stepping after every
+   tuning point below for the cause).
    The rerun met every locked row, the 7 mW power row among them, and no
    power figure of the revision was recorded.
 
@@ -195,6 +196,35 @@ Feedback network for the new unit
    feedback resistors gave 4.1 nV/rtHz at the input. No figure of the new
    network alone was recorded, and the CI rerun of the landed revision met
    every locked row, the bandwidth and the loop margins among them.
+
+Gmin stepping after every tuning point
+   After the revision, every operating point that followed an ``alter`` of VT
+   fell into dynamic gmin stepping. Coverage at ss_cold stepped 72 times for
+   its 72 points, 43 of them failing on to true gmin stepping, and took 584 s
+   for one sample without mismatch. After an ``alter`` each operating point
+   starts again from the guesses, and three groups of nodes had none. The
+   lattice's ten middle nodes started at 0 V, and so did the replica drains,
+   which are set by a balance of two currents. With those guessed, coverage at
+   tt converged directly, but ss_cold still stepped at every point.
+
+   A trimmed coverage deck at ss_cold (states 1000 and 1010, three VT points)
+   converged directly when every node was guessed from its first operating
+   point. Removing the guesses group by group showed that the OTA's two
+   first-stage outputs (stagep and stagen) were the ones needed: with those
+   alone, all eight states at three VT points converged directly. These nodes
+   are set by the input pair against the loads that the output common-mode
+   loop steers. No node of a muted unit needed a guess, and none floats. With
+   its gates on cm (1.257 V) the muted pair's channel holds its sources, its
+   tail and its return sources at the summing nodes' level (0.886 V at
+   ss_cold, state 1000).
+
+   Each deck that sets guesses now also takes the first-stage outputs and the
+   replica drains from its first operating point (benches/nodeset.spice and
+   benches/nodeset_flat.spice), and the decks of the whole rotator guess the
+   lattice nodes. Coverage at ss_cold then took 104 s with gmin stepping only
+   at its first operating point, and gave the same gap and spread to the
+   digits printed (0 and 2.2607 dB). The bandwidth, stability, hd3 and noise
+   benches at ss_cold also stepped only at their first operating point.
 
 Noise stretch row
    The 10 nV/rtHz stretch row is missed and stays printed with its best

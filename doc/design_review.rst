@@ -302,9 +302,11 @@ misses its figure.
        their first operating point. The third cause was not in the unit. A
        run with every node guessed converged, and removing guesses group by
        group left the OTA's stagep and stagen as the two that ss_cold needs.
-       No node of a muted unit floats (its pair's channel holds it at the
-       summing nodes' level), so the unit was not changed. Coverage at
-       ss_cold then took 104 s instead of 584 s.
+       No node of a muted unit needed a guess (its pair's channel holds its
+       sources at the summing nodes' level at ss_cold, and at ff_hot a
+       subthreshold balance against the open tail switch holds them 51 mV
+       below the gates), so the unit was not changed. Coverage at ss_cold
+       then took 104 s instead of 584 s.
      - coverage logs at tt and ss_cold free of gmin stepping after the first
        operating point; CI's printed wall time
    * - 30

@@ -213,10 +213,14 @@ Gmin stepping after every tuning point
    first-stage outputs (stagep and stagen) were the ones needed: with those
    alone, all eight states at three VT points converged directly. These nodes
    are set by the input pair against the loads that the output common-mode
-   loop steers. No node of a muted unit needed a guess, and none floats. With
-   its gates on cm (1.257 V) the muted pair's channel holds its sources, its
-   tail and its return sources at the summing nodes' level (0.886 V at
-   ss_cold, state 1000).
+   loop steers. No node of a muted unit needed a guess. At ss_cold its pair,
+   with the gates on cm (1.257 V), conducts enough to hold its sources, its
+   tail and its return sources at the summing nodes' level (0.886 V, state
+   1000). At ff_hot the gates sit at 0.990 V and the sources at 0.939 V, a
+   level set by the pair's subthreshold current against the leakage of the
+   open tail switch, so it is held only weakly there. It caused no
+   convergence fault, and the unit was not changed. The unmute bench shows
+   the unit's turn-on from that level.
 
    Each deck that sets guesses now also takes the first-stage outputs and the
    replica drains from its first operating point (benches/nodeset.spice and

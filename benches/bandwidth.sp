@@ -31,6 +31,7 @@ rpd pds pd 100
 ren ens en_path 100
 rrst rsts rst 100
 
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,6 +24,7 @@ rd2 d2s d2 100
 rd3 d3s d3 100
 rd4 d4s d4 100
 
+.option klu
 .control
 set num_threads=1
 save i(vdd)

@@ -23,6 +23,7 @@ xcopy copy nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * the live current comes from a started operating point, so a reference left dead by an event fails rather than settling on its own zero.
 .nodeset v(xbias.ncore)=0.7 v(xbias.pcore)=0.65
 
+.option klu
 .control
 set num_threads=1
 save vcopy#branch ref_ok vdd

@@ -29,6 +29,7 @@ rd4 d4s d4 100
 * bad power-up states (ready's flop set, synchroniser half released, illegal timeline code)
 .ic v(xchip.xsequencer.steps_7)={vdd} v(xchip.xsequencer.steps_2)={vdd} v(xchip.xsequencer.sync_1)={vdd}
 
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

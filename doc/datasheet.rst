@@ -602,23 +602,25 @@ Design
 ------
 
 Lattice
-   The straight arms are res_high_po (W=1.41, L=14.5, about 3.6 kOhm) and the
-   cross arms four cap_mim_m3_1 units of 51.1 um square each (21 pF), so omega
-   R C is about 2.4 with VT low. Each arm is shunted by an nfet_01v8_lvt
-   triode device (W=3.5, L=0.15, two fingers) of about 350 Ohm at VT = VDD
-   and tt. The lattice nodes sit at the input common mode, so the shunts
-   conduct only above about 1.1 V of VT, and the useful tuning lies between
-   1.1 V and VDD. Below that 60% of the range moves no phase. Between 1.125
-   and 1.35 V the output phase moves 49 degrees at tt (coverage bench,
-   ``make plots`` on 2026-12-20), 0.22 degrees per mV on average, so VT needs
-   a quiet source. Mid VT is defined as the voltage that moves the lattice
-   phase halfway between its values at VT = 0 and VT = VDD, and the rotate
-   bench finds it by bisection at each corner, from the lattice's AC phase
-   with the channel still in power-down at the start of its run. At ss_hot
-   the lattice bench, with the follower running, found 1.367 V where the
-   rotate bench found 1.366 V, so the follower's state moves mid VT by less
-   than a millivolt. Over the five corners of the CI run mid VT lies between
-   1.27 and 1.40 V.
+   Each straight arm is 3.6 kOhm of res_high_po in six segments (W=2.85,
+   L=4.03), and each segment is shunted by its own nfet_01v8_lvt triode
+   device (W=52, L=0.5, four fingers), so six shunts in series carry the arm's
+   swing and each sees a sixth of it. The shunts together give about 350 Ohm
+   at VT = VDD and tt. Every shunt gate is fed from VT through 0.7 MOhm of
+   res_high_po and held on its own channel by two 0.25 pF MIM capacitors, one
+   to each end, so the gate follows the channel at 5 MHz and the echo does not
+   modulate the overdrive. The cross arms are sixteen cap_mim_m3_1 units of
+   25.45 um each (21.04 pF), so omega R C is about 2.4 with VT low. The
+   lattice nodes sit at the input common mode, so the shunts conduct only
+   above about 1.0 V of VT. Between 1.125 and 1.35 V the phase of state 1000
+   moves 58.6 degrees at tt, 0.26 degrees per mV on average (coverage bench
+   at tt on 2026-12-20, OTA extracted), so VT needs a quiet source. Mid VT is
+   defined as the voltage that moves the lattice phase halfway between its
+   values at VT = 0 and VT = VDD, and the benches find it by bisection at each
+   corner from the lattice's AC phase (1.271 V on the lattice bench and
+   1.272 V on the rotate bench, runs at tt on 2026-12-20). The gates settle
+   with a time constant
+   of about 0.5 us after a VT step.
 
 Follower
    pfet_01v8_lvt source followers (W=960, L=1) in their own n-wells with the
@@ -639,13 +641,26 @@ Quadrature network
    capacitor corners.
 
 Transconductor unit
-   An nfet_01v8 pair (W=16, L=0.25) with split 20 uA tails (W=8, L=1, Vdsat
-   0.14 V at tt) and a 7.1 kOhm res_high_po between the sources gives about
-   85 uS per unit. Transmission gates connect the pair to its I or Q line, or
-   to cm when the unit is muted. Four nfet commutator switches (W=2, L=0.15)
-   steer the drains straight or crossed, and two pfet_01v8 return sources
-   (W=8, L=1) on preturn return 20 uA into each summing node. Seven units make
-   one transconductor, five on one enable and two on another.
+   A low-vt nfet_01v8_lvt pair (W=64, L=0.35) in weak inversion has two
+   1.4 kOhm res_high_po degeneration halves to one common tail of 76 uA at tt
+   (four nfet_01v8, W=7.5, L=1), so the tail's noise stays in the common mode.
+   A crossed, undegenerated nfet_01v8_lvt pair (W=2, L=0.5) of about 3 uA on
+   the drains cancels the degenerated pair's third-order term. Transmission
+   gates (pfet_01v8_lvt W=24 and nfet_01v8_lvt W=8) connect the pair to its I
+   or Q line, or to cm when the unit is muted. Four nfet_01v8_lvt commutator
+   switches (W=6, L=0.15) steer the drains straight or crossed, and two
+   pfet_01v8_lvt return sources (W=16, L=1) with 7.2 kOhm of degeneration
+   return the unit's current into the summing nodes from preturn. A muted
+   unit opens its tail on the drain side, so the tail sources stay on VSS and
+   a state change does not kick nbias, and opens its return sources at their
+   common source. A pfet_01v8_lvt (W=6, L=1) with source and drain on the
+   inverted enable cancels most of the channel charge that the return sources
+   take from preturn when they switch. Seven units make one transconductor,
+   five on one enable and two on another, and each transconductor also holds
+   a replica of one unit half, whose pair sits on cm and which conducts in
+   every state, mute included, so the summing-node loop always has a return
+   source to steer. The replica's drain feeds both summing nodes through
+   80 kOhm each, which keeps its own noise in the common mode.
 
 Decoder
    Static CMOS gates turn D1 to D4 and en_path into the enables of the
@@ -666,12 +681,13 @@ OTA and feedback
 
    A second, slow loop (the sumloop cell, which stays schematic) compares the
    summing nodes with vcm and integrates on preturn, the gate line of the 28
-   return sources, so the summing nodes sit at VCM in every state and corner.
+   unit return sources and the two replica returns, so the summing nodes sit
+   at VCM in every state and corner.
    While rst is high it presets preturn on a replica return source, and PD
    pulls preturn to VDD. In the OTA, rst shorts the outputs and the first
-   stage. The feedback is res_high_po of 6.0 kOhm in parallel with 0.43 pF
-   per side, whose pole stays above 45 MHz at ss_hot, with the resistor bodies
-   on the substrate.
+   stage. The feedback is res_high_po of 3.2 kOhm (W=1.41, L=12.6) in
+   parallel with a 20 um cap_mim_m3_1 (about 0.8 pF) per side, whose pole
+   stays above 45 MHz at ss_hot, with the resistor bodies on the substrate.
 
 Reference
    A beta multiplier (K = 4, a 7 kOhm res_high_po) runs 10 uA per branch at

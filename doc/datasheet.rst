@@ -619,8 +619,7 @@ Lattice
    values at VT = 0 and VT = VDD, and the benches find it by bisection at each
    corner from the lattice's AC phase (1.271 V on the lattice bench and
    1.272 V on the rotate bench, runs at tt on 2026-12-20). The gates settle
-   with a time constant
-   of about 0.5 us after a VT step.
+   with a time constant of about 0.5 us after a VT step.
 
 Follower
    pfet_01v8_lvt source followers (W=960, L=1) in their own n-wells with the

@@ -128,12 +128,16 @@ def simulate(name, folder, header, netlist, values=None):
     body = re.sub(r"^\.include (\S+)", lambda match: f".include \"{(DECKS / match.group(1)).resolve()}\"", body, flags=re.M)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
+
+    # ngspice buffers its stdout and writes notes to stderr at once, so a shared file could hold a
+    # note inside an echoed line; stdout goes line by line to the log and stderr to a file of its own
     log = folder / f"{name}.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    notes = folder / f"{name}.err"
+    with log.open("w") as out, notes.open("w") as err:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + notes.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^Error|Fatal|aborted|Transient op", text, re.M | re.I):
-        raise MeasureError(f"{name} block run failed, see {log}")
+        raise MeasureError(f"{name} block run failed, see {log} and {notes}")
     return log
 
 

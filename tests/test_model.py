@@ -1,5 +1,6 @@
 import cmath
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phase import MeasureError, wrap
+from phase import MeasureError, tagged_lines, wrap
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -269,3 +270,52 @@ def test_reference_log(tmp_path):
     log.write_text("nothing here\n")
     with pytest.raises(MeasureError):
         params.reference(log)
+
+
+# ngspice's two streams
+
+FAKE_NGSPICE = """#!/bin/sh
+printf 'arm 1.2 0.00053'
+printf 'Note: Starting dynamic gmin stepping\\n' >&2
+printf ' -4.4e-14 2.1e-11\\n'
+printf 'Note: Dynamic gmin stepping completed\\n' >&2
+"""
+
+
+def fake_ngspice(folder, text):
+    tools = folder / "tools"
+    tools.mkdir()
+    tool = tools / "ngspice"
+    tool.write_text(text)
+    tool.chmod(0o755)
+    return tools
+
+
+def test_simulate_keeps_notes_out_of_the_log(tmp_path, monkeypatch):
+    tools = fake_ngspice(tmp_path, FAKE_NGSPICE)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    log = params.simulate("quadrature", run, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert tagged_lines(log, "arm", 4) == [[1.2, 0.00053, -4.4e-14, 2.1e-11]]
+    assert "gmin" not in log.read_text()
+    assert "gmin stepping" in (run / "quadrature.err").read_text()
+
+
+def test_simulate_fails_on_an_error_in_either_stream(tmp_path, monkeypatch):
+    tools = fake_ngspice(tmp_path, "#!/bin/sh\necho 'arm 1.2 0.00053 -4.4e-14 2.1e-11'\necho 'Error: no such vector' >&2\n")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasureError):
+        params.simulate("quadrature", run, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_note_inside_an_echoed_line_is_refused(tmp_path):
+    log = tmp_path / "lattice.log"
+    log.write_text("arm 1.2 0.00053Note: Starting dynamic gmin stepping\n -4.4e-14 2.1e-11\n")
+    with pytest.raises(MeasureError):
+        tagged_lines(log, "arm", 4)
+    log.write_text("arm 1.2 0.00053\nNote: Starting dynamic gmin stepping\n -4.4e-14 2.1e-11\n")
+    with pytest.raises(MeasureError):
+        tagged_lines(log, "arm", 4)

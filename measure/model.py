@@ -1,4 +1,4 @@
-"""The real-number model against the transistors: each state's phase at mid VT, from the model bench."""
+"""The real-number model against the transistors: each state's phase and gain at mid VT and the quarter points."""
 
 import math
 import subprocess
@@ -18,14 +18,31 @@ import params  # noqa: E402
 FREQUENCY = 5e6
 STATES = 8
 
+# shares of the lattice's phase range from VT = 0, mid VT first, and the names of their figures
+SHARES = {0.5: "", 0.25: "_quarter", 0.75: "_three_quarter"}
+
+# VT step of benches/model_vt_step_tb.sv, and the phase band that counts as settled
+STEP_TIME_S = 2.00025e-6
+SETTLE_BAND_DEG = 2.0
+FIT_STRIDE_S = 10e-9
+SETTLED_SPAN_S = 1e-6
+
 
 def channel(log):
-    """Mid VT and each state's (phase, gain) from the channel's AC run."""
-    vt_mid, = params.one(log, "vt_mid", 1)
-    rows = tagged_lines(log, "state", 3)
-    if [int(state) for state, _, _ in rows] != list(range(STATES)):
-        raise MeasureError(f"{log}: the states are not 0 to {STATES - 1}")
-    return vt_mid, [(phase, gain) for _, phase, gain in rows]
+    """Each share's VT and each state's (phase, gain) there, from the channel's AC run."""
+    tunings = tagged_lines(log, "tuning", 2)
+    if [share for share, _ in tunings] != list(SHARES):
+        raise MeasureError(f"{log}: the tuning points are not the shares {list(SHARES)}")
+    rows = tagged_lines(log, "state", 4)
+    found = {}
+    for share, tuning in tunings:
+        states = [row[1:] for row in rows if row[0] == share]
+        if [int(state) for state, _, _ in states] != list(range(STATES)):
+            raise MeasureError(f"{log}: the states at share {share} are not 0 to {STATES - 1}")
+        found[share] = (tuning, [(phase, gain) for _, phase, gain in states])
+    if len(rows) != STATES * len(SHARES):
+        raise MeasureError(f"{log}: {len(rows)} state lines where {STATES * len(SHARES)} were expected")
+    return found
 
 
 def model_states(table):
@@ -51,18 +68,47 @@ def worst_error(model, transistors):
     return max(abs(wrap(mine - theirs)) for mine, theirs in zip(model, transistors))
 
 
-def icarus(folder, parameter_file, vt_mid):
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), str(ROOT / "model" / "rotator.sv"),
-                            str(ROOT / "rtl" / "sequencer.sv"), str(ROOT / "benches" / "model_phase_tb.sv")],
+def worst_gain_error(model, transistors):
+    """Largest gain difference in dB between the model and the transistors over the states."""
+    if len(model) != len(transistors) or not model:
+        raise MeasureError(f"{len(model)} model states against {len(transistors)} transistor states")
+    return max(abs(mine - theirs) for mine, theirs in zip(model, transistors))
+
+
+def settle_time(table, step_time=STEP_TIME_S, band=SETTLE_BAND_DEG):
+    """Time from a VT step until the output phase stays within band of its final value.
+
+    The phase is fitted over one 5 MHz cycle every 10 ns and placed at the middle of its cycle; the
+    final value is the last cycle's, and the run must stay settled for a microsecond before it ends.
+    """
+    time, output, echo = table["time"], table["out"], table["src"]
+    period = 1 / FREQUENCY
+    starts = np.arange(step_time, time[-1] - period, FIT_STRIDE_S)
+    if len(starts) < 2:
+        raise MeasureError("the run ends before a cycle after the VT step")
+    phases = [relative_phase(time, output, echo, FREQUENCY, start) for start in starts]
+    outside = [index for index, phase in enumerate(phases) if abs(wrap(phase - phases[-1])) > band]
+    settled = starts[outside[-1] + 1] if outside else starts[0]
+    if starts[-1] - settled < SETTLED_SPAN_S:
+        raise MeasureError(f"the phase settles {settled - step_time:.3g} s after the VT step, too near the run's end")
+    return settled + period / 2 - step_time
+
+
+def compile_model(folder, bench="model_phase_tb"):
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / f"{bench}.vvp"), str(ROOT / "model" / "rotator.sv"),
+                            str(ROOT / "rtl" / "sequencer.sv"), str(ROOT / "benches" / f"{bench}.sv")],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog: {build.stderr.strip()}")
-    output = folder / "model_phase.txt"
-    run = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+params={parameter_file}", f"+vt={vt_mid:.6f}",
+
+
+def icarus(folder, parameter_file, name, arguments, bench="model_phase_tb"):
+    output = folder / f"{name}.txt"
+    run = subprocess.run(["vvp", "-n", str(folder / f"{bench}.vvp"), f"+params={parameter_file}", *arguments,
                           f"+out={output}"], capture_output=True, text=True)
-    (folder / "model.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise MeasureError(f"the model run failed, see {folder / 'model.log'}")
+        raise MeasureError(f"the model run failed, see {folder / f'{name}.log'}")
     return read_table(output)
 
 
@@ -72,17 +118,32 @@ def measure(folder):
     values, table = params.parameters(folder, header, netlist)
     params.write(parameter_file, values, table, params.corner_name())
 
-    vt_mid, transistors = channel(params.simulate("channel", folder, header, netlist))
-    model = model_states(icarus(folder, parameter_file, vt_mid))
-
-    lines = ["state channel_deg model_deg channel_db model_db"]
-    lines += [f"{state} {theirs[0]:.4f} {mine[0]:.4f} {theirs[1]:.4f} {mine[1]:.4f}"
-              for state, (theirs, mine) in enumerate(zip(transistors, model))]
+    transistors = channel(params.simulate("channel", folder, header, netlist))
+    compile_model(folder)
+    lines = ["share vt state channel_deg model_deg channel_db model_db"]
+    figures = {}
+    for share, suffix in SHARES.items():
+        tuning, theirs = transistors[share]
+        mine = model_states(icarus(folder, parameter_file, f"model{suffix}", [f"+vt={tuning:.6f}"]))
+        lines += [f"{share} {tuning:.5f} {state} {their[0]:.4f} {my[0]:.4f} {their[1]:.4f} {my[1]:.4f}"
+                  for state, (their, my) in enumerate(zip(theirs, mine))]
+        figures[f"vt{suffix or '_mid'}"] = tuning
+        figures[f"phase_error{suffix}_deg"] = worst_error([phase for phase, _ in mine], [phase for phase, _ in theirs])
+        figures[f"gain_error{suffix}_db"] = worst_gain_error([gain for _, gain in mine], [gain for _, gain in theirs])
     (folder / "comparison.txt").write_text("\n".join(lines) + "\n")
 
-    show("vt_mid", vt_mid)
-    show("phase_error_deg", worst_error([phase for phase, _ in model], [phase for phase, _ in transistors]))
-    show("gain_error_db", max(abs(mine[1] - theirs[1]) for mine, theirs in zip(model, transistors)))
+    # the model's own settling after VT steps in state 1000, the table's last point being VDD
+    compile_model(folder, "model_vt_step_tb")
+    vt_mid, supply = transistors[0.5][0], table[-1][0]
+    for name, low, high in (("settle_zero_to_mid_us", 0.0, vt_mid), ("settle_mid_to_vdd_us", vt_mid, supply)):
+        run = icarus(folder, parameter_file, name, [f"+from={low:.6f}", f"+to={high:.6f}"], "model_vt_step_tb")
+        figures[name] = settle_time(run) * 1e6
+    figures["gate_lag_mid_us"] = float(np.interp(vt_mid, [row[0] for row in table], [row[-1] for row in table])) * 1e6
+
+    for name in ("vt_mid", "phase_error_deg", "gain_error_db", "vt_quarter", "phase_error_quarter_deg",
+                 "gain_error_quarter_db", "vt_three_quarter", "phase_error_three_quarter_deg",
+                 "gain_error_three_quarter_db", "gate_lag_mid_us", "settle_zero_to_mid_us", "settle_mid_to_vdd_us"):
+        show(name, figures[name])
 
 
 if __name__ == "__main__":

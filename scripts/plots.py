@@ -85,18 +85,19 @@ def wake():
 
 def model():
     figure, axes = plt.subplots(**STYLE)
-    for corner, marker in (("tt", "o"), ("ss_cold", "s"), ("ff_hot", "^")):
+    for corner, marker, color in (("tt", "o", "C0"), ("ss_cold", "s", "C1"), ("ff_hot", "^", "C2")):
         folder = Path(f"build/sim-plots-model-{corner}/spec/model/{corner}")
         if not folder.is_dir():
             sys.exit(f"plots: run `make plots` first ({folder} is missing)")
         table = read_table(folder / "comparison.txt")
-        error = (table["model_deg"] - table["channel_deg"] + 180) % 360 - 180
-        axes.plot(table["state"], error, marker=marker, label=corner)
-    for limit in (-3, 3):
-        axes.axhline(limit, color="grey", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("state")
+        for share, style in ((0.25, ":"), (0.5, "-"), (0.75, "--")):
+            rows = table["share"] == share
+            error = (table["model_deg"][rows] - table["channel_deg"][rows] + 180) % 360 - 180
+            label = corner if share == 0.5 else None
+            axes.plot(table["state"][rows], error, marker=marker, linestyle=style, markersize=3, color=color, label=label)
+    axes.set_xlabel("state (solid mid VT, dotted and dashed the quarter points)")
     axes.set_ylabel("model minus transistors (deg)")
-    axes.set_ylim(-4, 4)
+    axes.set_ylim(-0.2, 0.2)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -50,7 +50,7 @@ let supply = v(vdd)
 set vsup = "$&supply"
 reset
 
-* mid VT, where the lattice phase lies halfway between its two ends
+* lattice phase at both ends of VT
 alter vvt dc = 0
 ac lin 1 5e6 5e6
 let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
@@ -61,26 +61,6 @@ let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.lat
 let span = lattice_deg - $phase_low
 let span = span - 360 * floor((span + 180) / 360)
 set phase_span = "$&span"
-set lower = 0
-set upper = $vsup
-repeat 12
-  let middle = ($lower + $upper) / 2
-  set vtm = "$&middle"
-  alter vvt dc = $vtm
-  ac lin 1 5e6 5e6
-  let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-  let moved = lattice_deg - $phase_low
-  let moved = moved - 360 * floor((moved + 180) / 360)
-  let share = moved / $phase_span
-  if share < 0.5
-    set lower = $vtm
-  else
-    set upper = $vtm
-  end
-end
-let vt_mid = ($lower + $upper) / 2
-set vtfinal = "$&vt_mid"
-echo "vt_mid $vtfinal"
 
 * states 0 to 7 in 45-degree steps
 set d1list = ( 1 1 0 1 1 1 0 1 )
@@ -88,19 +68,48 @@ set d2list = ( 0 0 0 1 1 1 0 0 )
 set d3list = ( 0 1 1 1 0 1 1 1 )
 set d4list = ( 0 0 0 0 0 1 1 1 )
 
-foreach state 0 1 2 3 4 5 6 7
-  let index = $state + 1
-  alterparam code1 = $d1list[$&index]
-  alterparam code2 = $d2list[$&index]
-  alterparam code3 = $d3list[$&index]
-  alterparam code4 = $d4list[$&index]
+* mid VT first, where the lattice phase lies halfway between its two ends, then the quarter points
+foreach share 0.5 0.25 0.75
+  alterparam code1 = 1
+  alterparam code2 = 0
+  alterparam code3 = 0
+  alterparam code4 = 0
   reset
-  alter vvt dc = $vtfinal
-  ac lin 1 5e6 5e6
-  let gain = (v(outp) - v(outn)) / (v(xsource.sp) - v(xsource.sn))
-  let phase_deg = 180 / pi * ph(gain)
-  let gain_db = db(gain)
-  echo "state $state $&phase_deg $&gain_db"
+  set lower = 0
+  set upper = $vsup
+  repeat 12
+    let middle = ($lower + $upper) / 2
+    set vtm = "$&middle"
+    alter vvt dc = $vtm
+    ac lin 1 5e6 5e6
+    let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
+    let moved = lattice_deg - $phase_low
+    let moved = moved - 360 * floor((moved + 180) / 360)
+    let reached = moved / $phase_span
+    if reached < $share
+      set lower = $vtm
+    else
+      set upper = $vtm
+    end
+  end
+  let tuning = ($lower + $upper) / 2
+  set vtfinal = "$&tuning"
+  echo "tuning $share $vtfinal"
+
+  foreach state 0 1 2 3 4 5 6 7
+    let index = $state + 1
+    alterparam code1 = $d1list[$&index]
+    alterparam code2 = $d2list[$&index]
+    alterparam code3 = $d3list[$&index]
+    alterparam code4 = $d4list[$&index]
+    reset
+    alter vvt dc = $vtfinal
+    ac lin 1 5e6 5e6
+    let gain = (v(outp) - v(outn)) / (v(xsource.sp) - v(xsource.sn))
+    let phase_deg = 180 / pi * ph(gain)
+    let gain_db = db(gain)
+    echo "state $share $state $&phase_deg $&gain_db"
+  end
 end
 .endc
 .end

@@ -35,32 +35,45 @@ set num_threads=1
 op
 let level = v(vcm)
 set sumlevel = "$&level"
+let supply = v(vdd)
+set vsup = "$&supply"
 alter voutp dc = $sumlevel
 alter voutn dc = $sumlevel
-op
-
-* transconductance into the held outputs
-ac lin 1 5e6 5e6
-let omega = 2 * pi * 5e6
-let gm = (voutp#branch - voutn#branch)
-let gm_magnitude = mag(gm)
-let gm_degrees = 180 / pi * ph(gm)
-let input = -(vinp#branch - vinn#branch)
-let input_capacitance = imag(input) / omega
-echo "transconductance $&gm_magnitude $&gm_degrees $&input_capacitance"
-
-* output admittance, inputs held
-alter vinp acmag = 0
-alter vinn acmag = 0
-alter voutp acmag = 0.5
-alter voutn acmag = 0.5
-alter voutn acphase = 180
-ac lin 1 5e6 5e6
-let omega = 2 * pi * 5e6
-let output = -(voutp#branch - voutn#branch)
-let output_conductance = real(output)
-let output_capacitance = imag(output) / omega
-echo "output $&output_conductance $&output_capacitance"
 echo "summing_level $sumlevel"
+
+* unit on (1) and muted (0), each with its inputs driven and then its outputs driven
+foreach enable 1 0
+  let enable_level = $enable * $vsup
+  set enable_value = "$&enable_level"
+  alter von dc = $enable_value
+  op
+
+  alter vinp acmag = 0.5
+  alter vinn acmag = 0.5
+  alter voutp acmag = 0
+  alter voutn acmag = 0
+  ac lin 1 5e6 5e6
+  let omega = 2 * pi * 5e6
+  let gm = voutp#branch - voutn#branch
+  let gm_magnitude = mag(gm)
+  let gm_degrees = 180 / pi * ph(gm)
+  let input = -(vinp#branch - vinn#branch)
+  let input_conductance = real(input)
+  let input_capacitance = imag(input) / omega
+  echo "transconductance $enable $&gm_magnitude $&gm_degrees"
+  echo "input $enable $&input_conductance $&input_capacitance"
+
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+  alter voutp acmag = 0.5
+  alter voutn acmag = 0.5
+  alter voutn acphase = 180
+  ac lin 1 5e6 5e6
+  let omega = 2 * pi * 5e6
+  let output = -(voutp#branch - voutn#branch)
+  let output_conductance = real(output)
+  let output_capacitance = imag(output) / omega
+  echo "output $enable $&output_conductance $&output_capacitance"
+end
 .endc
 .end

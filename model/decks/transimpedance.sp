@@ -1,6 +1,9 @@
-closed-loop transimpedance of the ota with its feedback network, summing nodes loaded by fourteen units
-.param unit_conductance=1e-6
-.param unit_capacitance=10f
+closed-loop transimpedance of the ota with its feedback network, summing nodes loaded by fourteen units and two replicas
+.param units_on=7
+.param on_conductance=1e-6
+.param on_capacitance=10f
+.param muted_conductance=1e-8
+.param muted_capacitance=10f
 
 vsup vdd 0 {vdd}
 vpd pd 0 0
@@ -10,11 +13,17 @@ xota vdd 0 sump sumn outp outn vcm nbias pbias rst pd cmloop cmloop ota
 xfeedback sump sumn outp outn 0 feedback
 xload outp outn load
 
-* fourteen units and the wiring between blocks on each summing node
-rsump sump vcm {1 / (14 * unit_conductance)}
-rsumn sumn vcm {1 / (14 * unit_conductance)}
-csump sump 0 {14 * unit_capacitance + 100f}
-csumn sumn 0 {14 * unit_capacitance + 100f}
+* the state's enabled and muted units and the wiring between blocks on each summing node
+rsump sump vcm {1 / (units_on * on_conductance + (14 - units_on) * muted_conductance)}
+rsumn sumn vcm {1 / (units_on * on_conductance + (14 - units_on) * muted_conductance)}
+csump sump 0 {units_on * on_capacitance + (14 - units_on) * muted_capacitance + 100f}
+csumn sumn 0 {units_on * on_capacitance + (14 - units_on) * muted_capacitance + 100f}
+
+* each transconductor's replica drain between its two 80 kOhm resistors
+xreplicaip sump replicai 0 sky130_fd_pr__res_high_po w=0.35 l=78
+xreplicain sumn replicai 0 sky130_fd_pr__res_high_po w=0.35 l=78
+xreplicaqp sump replicaq 0 sky130_fd_pr__res_high_po w=0.35 l=78
+xreplicaqn sumn replicaq 0 sky130_fd_pr__res_high_po w=0.35 l=78
 
 * summing-node common mode held at vcm, as the summing-node loop holds it in the channel
 * the same current goes into both nodes, so the differential path does not see it; without it
@@ -27,7 +36,11 @@ bholdn sumn 0 i = 0.01 * ((v(sump) + v(sumn)) / 2 - v(vcm))
 isump 0 sump dc 0 ac 0.5
 isumn 0 sumn dc 0 ac 0.5 180
 
-.nodeset v(xbias.ncore)=0.7 v(xbias.pcore)=0.65
+* Newton guesses
+* the reference's pcore is left free, because it lies at 0.41 V at ss_cold and 0.89 V at ff_hot, and
+* a guess at its tt level sent every operating point there into gmin stepping
+.nodeset v(xbias.ncore)=0.7
+.nodeset v(vcm)={0.55*vdd} v(sump)={0.55*vdd} v(sumn)={0.55*vdd} v(outp)={0.55*vdd} v(outn)={0.55*vdd}
 
 .subckt load inp inn
 cp inp 0 1p

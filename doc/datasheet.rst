@@ -708,7 +708,7 @@ line it cannot read.
      - Rotated echo about the output common mode, both at vss in power-down
    * - vt
      - real
-     - Tuning voltage
+     - Tuning voltage, which reaches the lattice through the shunt gates' lag
    * - d1, d2, d3, d4
      - logic
      - State, as on the macro
@@ -719,33 +719,144 @@ line it cannot read.
      - logic
      - From the sequencer
 
-The path follows the transistor circuit block by block:
+Echo path
+~~~~~~~~~
 
-- The lattice is a first-order all-pass driven from the source,
-  H = (1 - s C Ra) / (1 + s C (Ra + 2 Rs)), where Ra is the arm resistor in
-  parallel with the triode shunt, whose conductance at VT is interpolated
-  linearly in a table (every 5 mV above 0.8 V). At mid VT the phase moves
-  about 0.25 degrees per mV, which a fitted law would not hold to a degree.
-- The follower is a Thevenin source (its gain behind its output resistance and
-  capacitance) that drives the RC-CR network. The follower output and the I and
-  Q nodes are solved together as three nodal equations by the trapezoidal rule,
-  with seven unit gates on each of I and Q.
-- The transconductor's current is the unit transconductance times the state's
-  unit weights (7 on one axis, or 5 on each, with the inversions) on the I and
-  Q voltages, through one pole for the unit's lag. It is zero while en_path is
-  low.
-- The closed-loop transimpedance is a second-order low-pass,
-  Z = R / (1 + s / (w0 Q) + s^2 / w0^2), held at zero while rst is high.
-- ref_ok rises a fixed delay after PD falls and drops with PD. PD clears every
-  state of the path and puts both outputs at vss. For the first step after
-  power-up the sequencer sees PD and ref_ok unknown, so that its clear has a
-  falling edge as on a supply ramp.
+The source, the lattice, the follower and the RC-CR network are solved
+together as five nodal equations in the differential voltages of the lattice
+input (v1), the lattice output (v2), the follower output (v3) and the I and
+Q nodes (vI, vQ). Every admittance is a half-circuit value measured at 5 MHz
+and written as a conductance in parallel with a capacitance, Y = G + sC::
 
-Leaving out the source resistance or the follower's output resistance moves
-the model's phase by 7.9 or 8.5 degrees, and by 16.4 degrees together, in
-every state at mid VT and tt. These figures come from runs of the model in
-Icarus by hand on 2026-12-20, with copies of the tt parameter file of the CI
-run in which each resistance was set to 1 uOhm.
+   (Gs + Ya + Yb + Yi) v1 + (Yb - Ya) v2                       = Gs vs
+   (Yb - Ya) v1 + (Ya + Yb + Yo + y11) v2 + y12 v3             = 0
+   y21 v2 + (y22 + GI + Gt + s Cq) v3 - GI vI - s Cq vQ        = 0
+   -GI v3 + (GI + s CI + YgI) vI                               = 0
+   -s Cq v3 + (GQ + s (Cq + CQ) + YgQ) vQ                      = 0
+
+Gs is 2 / Rs with Rs the 200 Ohm differential source resistance and vs the
+echo. Ya is the straight arm, poly in parallel with six shunts in series, Yb
+is the cross arm's capacitance, and Yi and Yo are the input and output ports'
+shunts to ground (the resistors' substrate capacitance and the gate
+bootstrap). Ya, Yi and Yo are taken from a table against VT, interpolated
+linearly between points 5 mV apart above 0.8 V, because the lattice phase
+moves about 0.25 degrees per mV at mid VT. The cross arm enters with the
+opposite sign of the straight arm because it joins opposite sides.
+
+y11 to y22 are the follower's admittance matrix with its wiring. The
+follower's gate-source capacitance (3.2 pF at tt) is bootstrapped only by its
+loaded gain of about 0.84, so y12 carries the RC-CR network's load back onto
+the lattice output, which sees about 0.57 pF and -11 uS per side at tt. GI, CI, Cq, GQ, CQ and Gt are the I resistor, the I node's
+capacitance, the Q capacitor, the Q resistor, the Q node's capacitance and
+the common-mode tap. YgI and YgQ are the unit gates on each node, the enabled
+units of the state plus the muted rest of its seven, since a muted unit
+loads its line with about 14 fF against 195 fF enabled.
+
+The equations are integrated by the trapezoidal rule on a 0.5 ns step and
+solved again whenever the state or the gates' VT changes. The transconductor
+current is the unit transconductance times the state's unit weights (7 on one
+axis, or 5 on each, with the inversions) on vI and vQ, through one pole for
+the unit's lag, and is zero while en_path is low. The closed-loop
+transimpedance is a second-order low-pass,
+Z = R / (1 + s / (w0 Q) + s^2 / w0^2), with one set of R, w0 and Q for the
+axis states and one for the diagonal states, because the muted units and the
+two replicas load the summing nodes differently. It is held at zero while rst
+is high.
+
+ref_ok rises a fixed delay after PD falls and drops with PD. PD clears every
+state of the path and puts both outputs at vss. For the first step after
+power-up the sequencer sees PD and ref_ok unknown, so that its clear has a
+falling edge as on a supply ramp.
+
+The table below gives what four of these elements are worth. Each row is the
+worst state's difference from the transistors at mid VT and tt with that
+element left out, against 0.046 degrees and 0.011 dB with every element. The
+model was run by hand in Icarus on 2026-12-20 with edited copies of the tt
+parameter file of the model bench's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Left out
+     - Worst phase difference
+     - Worst gain difference
+   * - Follower input admittance (y11 and y12)
+     - 1.11 deg
+     - 0.029 dB
+   * - Muted unit gates, counted as enabled
+     - 0.33 deg
+     - 0.071 dB
+   * - Lattice port shunts and arm capacitance
+     - 0.20 deg
+     - 0.044 dB
+   * - Muted units and replicas on the summing nodes, with fourteen enabled
+       units in their place
+     - 0.12 deg
+     - 0.025 dB
+
+VT lag
+~~~~~~
+
+Each shunt gate follows VT through its 0.7 MOhm feed resistor, and its
+capacitance grows by the channel's once the gate passes the shunt's
+threshold. The model therefore lets an internal gate voltage follow VT as
+dVg/dt = (VT - Vg) / tau(Vg), with tau from the same table, and uses Vg for
+the lattice. At time zero Vg starts at VT, as for a VT applied long before.
+A step of VT from 0 V therefore shows a dead time while the gates charge to
+the threshold, then an exponential approach. The phase follows the gates with
+the path's own delay of about 20 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau at VT = 0
+     - tau at mid VT
+     - tau at VDD
+   * - tt
+     - 0.40 us
+     - 0.49 us
+     - 0.50 us
+   * - ss_cold
+     - 0.49 us
+     - 0.58 us
+     - 0.59 us
+   * - ff_hot
+     - 0.33 us
+     - 0.40 us
+     - 0.42 us
+
+The time below runs from the VT step to the middle of the first 5 MHz cycle
+after which the output phase of state 1000 stays within 2 degrees of its
+final value, the phase being fitted over one cycle every 10 ns. The model's
+figures come from the model bench (benches/model_vt_step_tb.sv), and the
+transistors' from a transient of rotator_core with the OTA extracted
+(model/decks/vt_step.sp, run by ``python3 measure/vt_step.py`` on the model
+bench's run folder) on 2026-12-20. The transient was not run at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 V to mid VT, model
+     - 0 V to mid VT, transistors
+     - Mid VT to VDD, model
+     - Mid VT to VDD, transistors
+   * - tt
+     - 2.40 us
+     - 2.40 us
+     - 1.06 us
+     - 1.06 us
+   * - ss_cold
+     - 2.98 us
+     - 2.99 us
+     - 1.37 us
+     - 1.36 us
+   * - ff_hot
+     - 1.89 us
+     - not run
+     - 0.79 us
+     - not run
 
 Parameters
 ~~~~~~~~~~
@@ -754,8 +865,11 @@ model/params.py writes the parameter file from the block runs of model/decks
 at the corner that signoff gives it, with every cell from the netlist that
 the benches simulate (the OTA extracted from its layout). The model bench and
 the logic bench each run it, and ``make model`` runs it at tt and leaves the
-file in build/model/rotator.tt.params. The values below are from the model
-bench of the CI run at tt.
+file in build/model/rotator.tt.params. ngspice's output and its notes go to
+separate files (NAME.log and NAME.err), so that a note can never split an
+echoed line. The values below are from the model bench at tt
+(``signoff sim signoff/rotator.toml model --corner tt --samples 0``,
+2026-12-20). Admittances are half-circuit values at 5 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -769,34 +883,42 @@ bench of the CI run at tt.
      - Differential source resistance of the echo
      - the benches' source
      - 200 Ohm
-   * - lattice_resistor_ohm
-     - Arm resistor, from the arm's conductance at VT = 0
-     - lattice
-     - 3617 Ohm
    * - lattice_capacitor_f
      - Cross-arm capacitance
      - lattice
-     - 21.0 pF
-   * - triode_conductance_s
-     - Shunt conductance against VT, 217 points
+     - 20.97 pF
+   * - lattice_point
+     - Against VT, 217 points: straight arm (G, C), input and output port
+       shunts (G, C) and the gates' time constant. The arm is held with every
+       port at the input common mode, and tau is Im(1 / H) / w of the gate's
+       response to VT at 100 kHz
      - lattice
-     - 0.52 mS at 1.345 V
-   * - follower_gain
-     - Open-circuit gain at 5 MHz
+     - arm 0.276 mS at VT = 0 and 0.80 mS at 1.27 V, arm C -44 fF, port
+       shunts 4 uS and 0.23 pF
+   * - follower_input_conductance_s, follower_input_capacitance_f
+     - y11, the input with the output held, with the wiring
      - follower
-     - 0.959
-   * - follower_output_resistance_ohm, follower_output_capacitance_f
-     - Output admittance at 5 MHz, with the wiring
+     - 37 nS, 3.28 pF
+   * - follower_reverse_conductance_s, follower_reverse_capacitance_f
+     - y12, input current per volt at the output
      - follower
-     - 436 Ohm, 0.32 pF
+     - -41 nS, -3.24 pF
+   * - follower_forward_conductance_s, follower_forward_capacitance_f
+     - y21, output current per volt at the input
+     - follower
+     - -5.571 mS, -2.50 pF
+   * - follower_output_conductance_s, follower_output_capacitance_f
+     - y22, the output with the input held, with the wiring
+     - follower
+     - 5.666 mS, 2.94 pF
    * - quadrature_i_resistor_ohm, quadrature_i_capacitance_f
      - I series resistor, I node capacitance per side
      - quadrature
-     - 2500 Ohm, 12.75 pF
+     - 1200 Ohm, 26.58 pF
    * - quadrature_q_capacitor_f, quadrature_q_resistor_ohm
      - Q series capacitor and shunt resistor
      - quadrature
-     - 12.70 pF, 2500 Ohm
+     - 26.52 pF, 1200 Ohm
    * - quadrature_q_capacitance_f
      - Q node capacitance to ground besides the series capacitor
      - quadrature
@@ -809,21 +931,29 @@ bench of the CI run at tt.
      - Unit's differential current into the summing nodes, and its lag at
        5 MHz as one pole
      - gm_unit
-     - -170 uS, 770 MHz
-   * - unit_input_capacitance_f
+     - -324 uS, 843 MHz
+   * - unit_input_conductance_s, unit_input_capacitance_f
      - Gate load of one enabled unit
      - gm_unit
-     - 26 fF
-   * - transimpedance_ohm, transimpedance_natural_hz, transimpedance_q
+     - 8 nS, 195 fF
+   * - unit_muted_input_conductance_s, unit_muted_input_capacitance_f
+     - Gate load of one muted unit
+     - gm_unit
+     - 5 pS, 14 fF
+   * - transimpedance_axis_ohm, _natural_hz, _q
      - OTA with its feedback network and the rated load, the summing nodes
-       loaded by fourteen units' output admittance and 100 fF of wiring, and
-       their common mode held at vcm
+       loaded by 7 enabled and 7 muted units, both replicas' 80 kOhm
+       resistors and 100 fF of wiring, their common mode held at vcm
      - transimpedance
-     - 5987 Ohm, 70.4 MHz, 0.58
+     - 3140 Ohm, 60.5 MHz, 0.64
+   * - transimpedance_diagonal_ohm, _natural_hz, _q
+     - The same with 10 enabled and 4 muted units
+     - transimpedance
+     - 3138 Ohm, 61.3 MHz, 0.62
    * - output_common_mode_v
      - Output common mode
      - transimpedance
-     - 0.985 V
+     - 0.984 V
    * - ref_ok_delay_s
      - PD release to ref_ok, with estimated loads on the bias lines
      - bias
@@ -833,48 +963,91 @@ bench of the CI run at tt.
      - fixed
      - 0.5 ns
 
-The arm resistor and the triode shunt are measured with every lattice port
-held at the input common mode (0.55 V), the follower with its input there,
+The follower is measured with its input at the input common mode (0.55 V),
 and the quadrature network and the unit with their inputs at the follower's
-output level. The transimpedance's w0 and Q follow from its value at 100 kHz
-and at 5 MHz, which fixes its phase at 5 MHz exactly.
+output level. The unit run measures the enabled and the muted unit, each with
+its inputs driven and then its outputs driven, and refuses a muted unit that
+still passes a thousandth of the enabled transconductance. The
+transimpedance's w0 and Q follow from its value at 100 kHz and at 5 MHz,
+which fixes its phase at 5 MHz exactly. The lattice run also steps VT from
+0 V to VDD and refuses a table whose time constants miss the gate's measured
+rise to 50% or to 99% of the step by more than 5%.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench finds mid VT on the channel's own lattice, as the rotate
-bench does, takes each state's phase and gain at 5 MHz from an AC run of
-rotator_core with the OTA extracted, runs the model in Icarus at the same VT
-with a 200 mVpp echo, fits the last 5 MHz cycle of each state against the
-echo, and prints the worst phase difference. The typical corner is the row.
-The other two corners are from ``make plots`` on 2026-12-20 and no row
-judges them.
+The model bench finds three VT points on the channel's own lattice, as the
+rotate bench finds mid VT: mid VT, where the lattice phase lies halfway
+between its values at VT = 0 and VT = VDD, and the quarter and three-quarter
+points of that range. At each it takes every state's phase and gain at
+5 MHz from an AC run of rotator_core with the OTA extracted, runs the model
+in Icarus at the same VT with a 200 mVpp echo, fits the last 5 MHz cycle of
+each state against the echo, and prints the worst phase and gain difference
+over the states. The model_phase row judges the phase at mid VT and tt, and
+no row judges the other figures. Every figure below is from
+``signoff sim signoff/rotator.toml model --corner C --samples 0`` on
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Mid VT
+     - Point
+     - VT
      - Worst phase difference
      - Worst gain difference
-   * - tt (CI run)
-     - 1.346 V
-     - 0.12 deg
-     - 0.015 dB
-   * - ss_cold
-     - 1.401 V
-     - 0.12 deg
-     - 0.019 dB
-   * - ff_hot
-     - 1.274 V
-     - 0.11 deg
+   * - tt
+     - mid VT
+     - 1.270 V
+     - 0.046 deg
      - 0.011 dB
+   * - tt
+     - quarter
+     - 1.188 V
+     - 0.053 deg
+     - 0.015 dB
+   * - tt
+     - three-quarter
+     - 1.393 V
+     - 0.044 deg
+     - 0.007 dB
+   * - ss_cold
+     - mid VT
+     - 1.301 V
+     - 0.035 deg
+     - 0.010 dB
+   * - ss_cold
+     - quarter
+     - 1.233 V
+     - 0.040 deg
+     - 0.013 dB
+   * - ss_cold
+     - three-quarter
+     - 1.392 V
+     - 0.031 deg
+     - 0.006 dB
+   * - ff_hot
+     - mid VT
+     - 1.234 V
+     - 0.027 deg
+     - 0.013 dB
+   * - ff_hot
+     - quarter
+     - 1.138 V
+     - 0.033 deg
+     - 0.018 dB
+   * - ff_hot
+     - three-quarter
+     - 1.389 V
+     - 0.023 deg
+     - 0.009 dB
 
 .. figure:: plots/model_error.png
 
-   Model phase minus transistor phase for each state at mid VT, at tt,
-   ss_cold and ff_hot (model bench, OTA extracted, ``make plots`` on
-   2026-12-20). Drawn by scripts/plots.py.
+   Model phase minus transistor phase for each state, solid at mid VT and
+   dotted and dashed at the quarter and three-quarter points, at tt, ss_cold
+   and ff_hot (model bench, OTA extracted, the runs of the table above).
+   Drawn by scripts/plots.py.
 
 To use the model, write the parameter file and compile the model with the
 sequencer and a testbench::
@@ -883,9 +1056,9 @@ sequencer and a testbench::
    iverilog -g2012 -o rotator.vvp model/rotator.sv rtl/sequencer.sv testbench.sv
    vvp -n rotator.vvp +params=build/model/rotator.tt.params
 
-benches/model_phase_tb.sv is the model bench's own testbench. The echo should
-not change in the same time slot as the model's step, because the model then
-reads it one step early or late.
+benches/model_phase_tb.sv and benches/model_vt_step_tb.sv are the model
+bench's own testbenches. The echo should not change in the same time slot as
+the model's step, because the model then reads it one step early or late.
 
 Sequencer verification
 ----------------------

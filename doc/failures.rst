@@ -109,3 +109,99 @@ False operating point in the model's OTA block run
    lies more than 50 mV from vcm. The model then agreed within 0.12 degrees at
    tt, ss_cold and ff_hot.
 
+Model agreement away from mid VT after the revised blocks
+   With the revised lattice, follower and units, the model still met its row
+   (0.32 degrees at mid VT and tt), but four elements were missing from it,
+   and their errors, of both signs, partly cancelled at mid VT. The worst
+   state's difference from the transistors grew away from that point and at
+   the other corners. The table compares the model before and after the fixes
+   below, each at the VT points and with the transistor results of the model
+   bench's runs at that corner on 2026-12-20. The earlier model was run by
+   hand in Icarus with the parameter file of its own model bench run at the
+   same corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Point
+        - Before
+        - After
+      * - tt
+        - quarter, mid VT, three-quarter
+        - 0.42, 0.32, 0.19 deg and 0.145, 0.094, 0.051 dB
+        - 0.053, 0.046, 0.044 deg and 0.015, 0.011, 0.007 dB
+      * - ss_cold
+        - quarter, mid VT, three-quarter
+        - 0.41, 0.39, 0.23 deg and 0.156, 0.112, 0.072 dB
+        - 0.040, 0.035, 0.031 deg and 0.013, 0.010, 0.006 dB
+      * - ff_hot
+        - quarter, mid VT, three-quarter
+        - 0.61, 0.42, 0.21 deg and 0.115, 0.064, 0.039 dB
+        - 0.033, 0.027, 0.023 deg and 0.018, 0.013, 0.009 dB
+
+   Each figure of the four entries that follow is the worst state's difference
+   at mid VT and tt with that element taken out of the corrected model's tt
+   parameter file again, against 0.046 degrees with every element.
+
+Follower input missing from the model's lattice
+   The follower's gate-source capacitance of 3.2 pF per side is bootstrapped
+   only by its loaded gain of about 0.84, so the lattice output carries about
+   0.57 pF and -11 uS per side at tt. The follower run measured only the
+   output, and the lattice equation had no load. The follower run now measures
+   the follower's whole admittance matrix at 5 MHz, and the model solves the
+   lattice, the follower and the RC-CR network together. Without the input
+   entries the model leads by 1.11 degrees.
+
+Muted units' gates counted as enabled
+   The unit run measured the gate load of an enabled unit only (195 fF), and
+   the model put seven of them on each of I and Q in every state. A muted unit
+   loads its line through its open gate switches with 14 fF, so an axis state
+   carries seven muted units on the other line and a diagonal state two on
+   each. The unit run now measures the enabled and the muted unit, and the
+   model loads each line by the state. Counted as enabled, the muted gates cost
+   0.33 degrees and 0.071 dB.
+
+Lattice ports and arm taken as conductances
+   The lattice run kept the arm's conductance only. The six resistor segments'
+   substrate capacitance and the gate bootstrap put 0.23 pF and 4 uS on each
+   port and -44 fF across the arm, almost independent of VT. The lattice run
+   now gives the arm and both port shunts as admittances against VT, and the
+   model carries them. Without them the model leads by 0.20 degrees.
+
+Summing nodes loaded as if every unit were enabled
+   The OTA block run loaded the summing nodes with fourteen enabled units'
+   output admittance and left out the two replicas. A muted unit, whose tail
+   and returns are open, shows 48 nS against 7.2 uS, and each replica puts
+   80 kOhm on each node. The block run now loads the nodes with the muted
+   units and the replicas' resistors, once as an axis state and once as a
+   diagonal state, and the model takes the transimpedance of the state's
+   group. With the earlier loading the model is off by 0.12 degrees.
+
+VT applied at once
+   The model applied VT to the lattice at once, while each shunt gate follows
+   VT through 0.7 MOhm. The lattice run now measures each gate's time constant
+   against VT, 0.40 us at VT = 0 and 0.50 us at VDD at tt, and the model lets
+   an internal gate voltage follow VT with it. The model's phase settles
+   within 2 degrees 2.40 us after a step from 0 V to mid VT at tt, as the
+   transistors do. A first cut with one time constant (0.50 us, from the
+   gate's rise between 50% and 99% of a step to VDD) settled in 2.60 us,
+   because below threshold the gate lacks its channel's capacitance and
+   charges faster.
+
+Gmin stepping in the model's OTA block run
+   The OTA block run fell into gmin stepping at each of its three operating
+   points, at every corner. Its guess for the reference's pcore, 0.65 V, holds
+   at tt only, while ss_cold has 0.41 V and ff_hot 0.89 V. The deck no longer
+   guesses pcore. It guesses vcm, the summing nodes and the outputs at
+   0.55 VDD instead, and both of its runs now converge by Newton at tt, ss_cold
+   and ff_hot.
+
+ngspice notes inside the block runs' logs
+   params.py sent ngspice's stdout and stderr to one file. ngspice buffers its
+   stdout and writes notes to stderr at once, and in the ss_cold channel log a
+   gmin stepping note was found inside an echoed line. That line was not one
+   that the script reads, but a tagged line could have been cut the same way.
+   ngspice now runs under stdbuf -oL with stdout in the log and stderr in a
+   file of its own, and a test checks it with a stand-in ngspice that writes a
+   note in the middle of a tagged line.

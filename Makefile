@@ -7,7 +7,7 @@ BENCH ?= rotate
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow breakdown
+.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow breakdown vtstep unmute
 
 all: build/sequencer.spice
 
@@ -69,6 +69,35 @@ build/crossed/%.txt: build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.
 	  --out build/sim-cross-$* > build/sim-cross-$*.log 2>&1; \
 	grep "^$$bench $$corner" build/sim-cross-$*.log > $@ \
 	  || echo "$$bench $$corner: no figures, see build/sim-cross-$*.log" > $@
+
+# phase settling after a VT step and after unmuting, outside CI
+# each run takes one core, so make -j2 runs the two corners side by side
+VTSTEP_RUNS := build/settle/vtstep-tt.txt build/settle/vtstep-ss_cold.txt
+UNMUTE_RUNS := build/settle/unmute-ss_cold.txt build/settle/unmute-ff_hot.txt
+SETTLE_INPUTS := build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.spice benches/*.sp benches/*.spice) \
+	benches/midvt.ctl benches/settling.toml measure/settle.py measure/phase.py measure/run.py
+
+vtstep: $(VTSTEP_RUNS)
+	@cat $(VTSTEP_RUNS)
+
+unmute: $(UNMUTE_RUNS)
+	@cat $(UNMUTE_RUNS)
+
+build/settle/vtstep-%.txt: $(SETTLE_INPUTS)
+	@mkdir -p build/settle
+	@signoff sim benches/settling.toml vtstep --corner $* --samples 0 -j 1 --out build/sim-settle-vtstep-$* \
+	  > build/sim-settle-vtstep-$*.log 2>&1 || { cat build/sim-settle-vtstep-$*.log; exit 1; }
+	@grep "^vtstep $*" build/sim-settle-vtstep-$*.log > $@
+
+# each sample's figures and the worst of them; a sample that does not settle fails the target after printing them all
+build/settle/unmute-%.txt: $(SETTLE_INPUTS)
+	@mkdir -p build/settle
+	@signoff sim benches/settling.toml unmute --corner $* --samples 5 -j 1 --out build/sim-settle-unmute-$* \
+	  > build/sim-settle-unmute-$*.log 2>&1; status=$$?; \
+	{ echo "unmute $*, each sample and the worst:"; \
+	  $(PYTHON) measure/settle.py --samples build/sim-settle-unmute-$*/spec/unmute 2>&1; } > $@.part; \
+	worst=$$?; if [ $$status -ne 0 ] || [ $$worst -ne 0 ]; then cat build/sim-settle-unmute-$*.log $@.part; exit 1; fi
+	@mv $@.part $@
 
 test:
 	$(PYTHON) -m pytest -q tests

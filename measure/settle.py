@@ -17,6 +17,9 @@ TOLERANCE_DEG = 2.0
 # because a phase that drifts to the end of the run always meets its own final value
 HOLD = 1e-6
 
+# the summing nodes' common mode counts as recovered once it stays this close to its level before the edge
+COMMON_MODE_TOLERANCE = 0.05
+
 
 def steps(path):
     """(name, edge, start of the final window) of every 'step' line of the run log."""
@@ -61,21 +64,26 @@ def settling_time(errors, period, tolerance=TOLERANCE_DEG, hold=HOLD):
     return settled
 
 
-def common_mode_step(time, positive, negative, edge, period=1 / FREQUENCY):
-    """Largest distance of the common mode after edge from its mean over the cycle before it."""
+def common_mode_excursion(time, positive, negative, edge, tolerance=COMMON_MODE_TOLERANCE, period=1 / FREQUENCY):
+    """Largest distance of the common mode after edge from its mean over the cycle before it, and the time
+    from edge after which it stays within tolerance of that mean, or None if it ends the run outside."""
     if edge - period < time[0] - 1e-15 or edge > time[-1]:
         raise MeasureError("the cycle before the edge is outside the run")
     common = (positive + negative) / 2
     grid = np.linspace(edge - period, edge, 256, endpoint=False)
     before = np.interp(grid, time, common).mean()
-    after = common[time >= edge]
-    if len(after) < 2:
+    later = time >= edge
+    if np.count_nonzero(later) < 2:
         raise MeasureError("the run ends at the edge")
-    return float(np.max(np.abs(after - before)))
+    distance = np.abs(common[later] - before)
+    outside = time[later][distance > tolerance]
+    if distance[-1] > tolerance:
+        return float(distance.max()), None
+    return float(distance.max()), float(outside.max() - edge) if outside.size else 0.0
 
 
 def worst(values):
-    """The largest of the samples' figures, or None if any sample did not settle."""
+    """The largest of the samples' figures, or None if any sample has none."""
     if not values:
         raise MeasureError("no samples")
     if any(value is None for value in values):
@@ -84,7 +92,10 @@ def worst(values):
 
 
 def step_figures(folder):
-    """(name, settling time or None, final phase, summing-node step or None) of every step of one run."""
+    """(name, settling time, final phase, common-mode step, common-mode recovery) of every step of one run.
+
+    A settling or recovery time is None where the run ends before it, and both common-mode figures are
+    None where the run holds no summing nodes."""
     figures = []
     for name, edge, final_start in steps(folder / "run.log"):
         waves = read_table(folder / f"step_{name}.txt")
@@ -94,25 +105,37 @@ def step_figures(folder):
         except KeyError as error:
             raise MeasureError(f"step_{name}.txt has no column {error}") from None
         final, errors = window_errors(time, output, reference, edge, final_start)
-        cm_step = common_mode_step(time, *summing, edge) if summing else None
-        figures.append((name, settling_time(errors, 1 / FREQUENCY), final, cm_step))
+        excursion = common_mode_excursion(time, *summing, edge) if summing else (None, None)
+        figures.append((name, settling_time(errors, 1 / FREQUENCY), final, *excursion))
     return figures
 
 
-def not_settled(names):
-    return MeasureError(f"{', '.join(names)}: the phase does not stay within {TOLERANCE_DEG:g} degrees of its final value for {HOLD * 1e6:g} us before the final window")
+def failures(figures):
+    """The not-settled and not-recovered steps, as one error, or None."""
+    words = [f"{name}: the phase does not stay within {TOLERANCE_DEG:g} degrees of its final value for {HOLD * 1e6:g} us before the final window"
+             for name, settled, *_ in figures if settled is None]
+    words += [f"{name}: the summing nodes' common mode ends the run more than {COMMON_MODE_TOLERANCE * 1e3:g} mV from its level before the edge"
+              for name, _, _, step, recovery in figures if step is not None and recovery is None]
+    return MeasureError("; ".join(words)) if words else None
+
+
+def show_step(name, settled, final, step, recovery):
+    if settled is not None:
+        show(f"{name}_settle_us", settled * 1e6)
+    if final is not None:
+        show(f"{name}_final_deg", final)
+    if step is not None:
+        show(f"{name}_sum_cm_step_v", step)
+    if recovery is not None:
+        show(f"{name}_sum_cm_recover_us", recovery * 1e6)
 
 
 def measure(folder):
     figures = step_figures(folder)
-    for name, settled, final, cm_step in figures:
-        if settled is not None:
-            show(f"{name}_settle_us", settled * 1e6)
-        show(f"{name}_final_deg", final)
-        if cm_step is not None:
-            show(f"{name}_sum_cm_step_v", cm_step)
-    if unsettled := [name for name, settled, _, _ in figures if settled is None]:
-        raise not_settled(unsettled)
+    for figure in figures:
+        show_step(*figure)
+    if error := failures(figures):
+        raise error
 
 
 def measure_samples(folder):
@@ -125,24 +148,24 @@ def measure_samples(folder):
     if any(found != names[0] for found in names):
         raise MeasureError("the runs name different steps")
     for sample, figures in samples.items():
-        for name, settled, final, cm_step in figures:
-            settle_words = f"{settled * 1e6:.6g}" if settled is not None else "not settled"
-            cm_words = f", {name}_sum_cm_step_v = {cm_step:.6g}" if cm_step is not None else ""
-            print(f"{sample}: {name}_settle_us = {settle_words}, {name}_final_deg = {final:.6g}{cm_words}")
-    unsettled = []
+        for name, settled, final, step, recovery in figures:
+            words = [f"{name}_settle_us = " + (f"{settled * 1e6:.6g}" if settled is not None else "not settled"), f"{name}_final_deg = {final:.6g}"]
+            if step is not None:
+                words.append(f"{name}_sum_cm_step_v = {step:.6g}")
+                words.append(f"{name}_sum_cm_recover_us = " + (f"{recovery * 1e6:.6g}" if recovery is not None else "not recovered"))
+            print(f"{sample}: {', '.join(words)}")
+    worst_figures = []
     for index, name in enumerate(names[0]):
         settled = worst([figures[index][1] for figures in samples.values()])
-        if settled is None:
-            unsettled.append(name)
-        else:
-            show(f"{name}_settle_us", settled * 1e6)
-        cm_steps = [figures[index][3] for figures in samples.values()]
-        if any(value is not None for value in cm_steps):
-            if None in cm_steps:
-                raise MeasureError(f"{name}: some runs lack the summing nodes")
-            show(f"{name}_sum_cm_step_v", worst(cm_steps))
-    if unsettled:
-        raise not_settled(unsettled)
+        steps_found = [figures[index][3] for figures in samples.values()]
+        if None in steps_found and any(step is not None for step in steps_found):
+            raise MeasureError(f"{name}: some runs lack the summing nodes")
+        step = worst(steps_found) if steps_found[0] is not None else None
+        recovery = worst([figures[index][4] for figures in samples.values()]) if step is not None else None
+        worst_figures.append((name, settled, None, step, recovery))
+        show_step(*worst_figures[-1])
+    if error := failures(worst_figures):
+        raise error
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from phase import MeasureError
-from settle import common_mode_step, settling_time, steps, window_errors, worst
+from settle import common_mode_excursion, settling_time, steps, window_errors, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -103,23 +103,39 @@ def test_no_windows_fails():
 
 # summing-node common mode
 
-def test_common_mode_step_ignores_the_differential_signal():
+def recovering(time, level, step, tau=0.1e-6, edge=3e-6):
+    return level + np.where(time < edge, 0.0, step * np.exp(-np.clip(time - edge, 0, None) / tau))
+
+
+def test_common_mode_step_and_recovery_ignore_the_differential_signal():
     time = uneven_time(5e-6)
     differential = 0.3 * np.sin(2 * math.pi * FREQUENCY * time)
-    common = 0.89 + np.where(time < 3e-6, 0.0, 0.38 * np.exp(-np.clip(time - 3e-6, 0, None) / 0.1e-6))
-    assert common_mode_step(time, common + differential, common - differential, 3e-6) == pytest.approx(0.38, abs=0.005)
+    common = recovering(time, 0.89, 0.38)
+    step, recovery = common_mode_excursion(time, common + differential, common - differential, 3e-6)
+    assert step == pytest.approx(0.38, abs=0.005)
+    assert recovery == pytest.approx(0.1e-6 * math.log(0.38 / 0.05), abs=5e-9)
 
 
 def test_common_mode_step_downward_counts_as_large():
     time = uneven_time(5e-6)
-    common = 0.89 - np.where(time < 3e-6, 0.0, 0.41 * np.exp(-np.clip(time - 3e-6, 0, None) / 0.1e-6))
-    assert common_mode_step(time, common, common, 3e-6) == pytest.approx(0.41, abs=0.005)
+    common = recovering(time, 0.89, -0.41)
+    step, recovery = common_mode_excursion(time, common, common, 3e-6)
+    assert step == pytest.approx(0.41, abs=0.005)
+    assert recovery == pytest.approx(0.1e-6 * math.log(0.41 / 0.05), abs=5e-9)
+
+
+def test_common_mode_held_at_a_rail_is_not_recovered():
+    time = uneven_time(5e-6)
+    common = np.where(time < 3e-6, 0.89, 0.02)
+    step, recovery = common_mode_excursion(time, common, common, 3e-6)
+    assert step == pytest.approx(0.87)
+    assert recovery is None
 
 
 def test_common_mode_step_before_the_run_fails():
     time = uneven_time(5e-6)
     with pytest.raises(MeasureError):
-        common_mode_step(time, time, time, 0.1e-6)
+        common_mode_excursion(time, time, time, 0.1e-6)
 
 
 # worst of the samples
@@ -168,25 +184,43 @@ def test_post_reports_a_step_that_does_not_settle(tmp_path):
     assert "drift_settle_us" not in done.stdout
 
 
-def write_unmute(folder, delay, cm_step):
+def write_unmute(folder, delay, cm_step, tau=0.1e-6):
     time = uneven_time(5e-6)
     after = np.clip(time - 3e-6, 0, None)
     output, reference = echo(time, np.where(after < delay, -60.0, 45.0))
     output = np.where(time < 3e-6, 0.55, output)
-    common = 0.89 + np.where(time < 3e-6, 0.0, cm_step * np.exp(-after / 0.1e-6))
+    common = recovering(time, 0.89, -cm_step, tau)
     write_run(folder, "state1010", time, {"out": output, "src": reference, "sump": common, "sumn": common}, 3e-6, 4.8e-6)
+
+
+def test_post_on_an_unmute_run(tmp_path):
+    write_unmute(tmp_path, 0.3e-6, 0.38)
+    found = figures(run_post(tmp_path))
+    assert found["state1010_settle_us"] == pytest.approx(0.3, abs=0.2)
+    assert found["state1010_final_deg"] == pytest.approx(45, abs=0.05)
+    assert found["state1010_sum_cm_step_v"] == pytest.approx(0.38, abs=0.005)
+    assert found["state1010_sum_cm_recover_us"] == pytest.approx(0.1 * math.log(0.38 / 0.05), abs=0.005)
+
+
+def test_post_reports_summing_nodes_held_at_a_rail(tmp_path):
+    write_unmute(tmp_path, 0.1e-6, 0.87, tau=1)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "common mode ends the run more than 50 mV" in done.stderr
+    assert "state1010_sum_cm_recover_us" not in done.stdout
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_samples_take_the_worst_in_both_orders(tmp_path, order):
-    cases = [(0.1e-6, 0.35), (0.5e-6, 0.38), (0.3e-6, 0.41)][::order]
-    for seed, (delay, cm_step) in enumerate(cases, 1):
+    cases = [(0.1e-6, 0.35, 0.05e-6), (0.5e-6, 0.38, 0.1e-6), (0.3e-6, 0.41, 0.07e-6)][::order]
+    for seed, (delay, cm_step, tau) in enumerate(cases, 1):
         (tmp_path / f"ss_cold_{seed}").mkdir()
-        write_unmute(tmp_path / f"ss_cold_{seed}", delay, cm_step)
+        write_unmute(tmp_path / f"ss_cold_{seed}", delay, cm_step, tau)
     done = run_post("--samples", tmp_path)
     found = figures(done)
     assert found["state1010_settle_us"] == pytest.approx(0.5, abs=0.2)
     assert found["state1010_sum_cm_step_v"] == pytest.approx(0.41, abs=0.005)
+    assert found["state1010_sum_cm_recover_us"] == pytest.approx(0.1 * math.log(0.38 / 0.05), abs=0.005)
     assert done.stdout.count("ss_cold_") == 3
 
 

@@ -72,6 +72,48 @@ Pins
      - supply
      - 1.62 to 1.98 V
 
+VT drives gates only, but each shunt's gate is fed through 0.7 MOhm and
+carries about 0.7 pF, so the lattice follows a change of VT with a time
+constant near 0.5 us. After a step up from 0 V the phase hardly moves for the
+first 0.6 us (tt) to 0.8 us (ss_cold), while the gates charge up to the
+shunts' threshold. The settling time below runs from the step to the end of
+the last one-cycle window (0.2 us) whose output phase lies more than 2 degrees
+from the final phase, which is fitted over 5.8 to 6.0 us after the step. A
+step whose phase does not then stay within 2 degrees for 1 us before that
+window is reported as not settled. The figures come from ``make vtstep`` on
+2026-12-20, in state 1000 without mismatch, with schematic blocks and the
+extracted OTA. VT was driven through 100 Ohm with a 0.5 ns edge, and each step
+started from the operating point at its first level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VT step
+     - Corner
+     - Mid VT
+     - Settling time to 2 deg
+     - Final phase, source to output
+   * - 0 V to mid VT
+     - tt
+     - 1.270 V
+     - 2.4 us
+     - 30.7 deg
+   * - 0 V to mid VT
+     - ss_cold
+     - 1.301 V
+     - 3.0 us
+     - 15.1 deg
+   * - Mid VT to VDD
+     - tt
+     - 1.270 V
+     - 1.0 us
+     - 80.6 deg
+   * - Mid VT to VDD
+     - ss_cold
+     - 1.301 V
+     - 1.4 us
+     - 64.5 deg
+
 Default conditions
 ------------------
 
@@ -134,6 +176,48 @@ square root of two is 1.010. The table gives each state's phase relative to
 state 1000. The absolute phase from the echo to the output also holds the
 lattice's share, which VT sets, and the RC-CR network's, which moves with the
 corner.
+
+Leaving mute pulls the summing nodes' common mode down by 0.34 to 0.47 V, and
+the summing-node loop brings it back within 50 mV of its level in mute after
+0.05 to 0.37 us. No sample held the summing nodes at a rail. The output phase
+is within 2 degrees of its final value after the first or second cycle. The
+step is the largest distance of the common mode after the edge from its mean
+over the cycle before it. The settling time is defined as for VT under Pins,
+with the final phase fitted over 1.8 to 2.0 us after the edge, so 0 means
+that the first cycle was already within 2 degrees. ``make unmute`` ran on
+2026-12-20 with five mismatch samples at ss_cold and at ff_hot, and the tt row
+is one run without mismatch (``signoff sim benches/settling.toml unmute
+--corner tt --samples 0``). Each run releases PD with D1 and D3 low, switches
+to state 1010 at 3 us with VT at mid VT, and holds schematic blocks with the
+extracted OTA and the synthesised sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Common-mode step
+     - Common-mode recovery to 50 mV
+     - Phase settling to 2 deg
+     - Final phase, source to output
+   * - tt
+     - none
+     - 0.38 V
+     - 0.06 us
+     - 0 us
+     - 76.7 deg
+   * - ss_cold
+     - 5
+     - 0.34 to 0.44 V
+     - 0.12 to 0.37 us
+     - 0 to 0.2 us
+     - 66.0 to 67.4 deg
+   * - ff_hot
+     - 5
+     - 0.37 to 0.47 V
+     - 0.05 to 0.24 us
+     - 0 us
+     - 85.1 to 85.9 deg
 
 Electrical characteristics
 --------------------------

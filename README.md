@@ -107,6 +107,11 @@ the sequencer. `make sim BENCH=coverage CORNER=ss_hot SAMPLES=10` runs any bench
 datasheet's curves from typical-corner runs and the layout plot, and
 `make crossings` runs each short bench at the fourteen crossed corners of
 benches/crossed.toml (about 80 minutes on one core, outside CI).
+`make vtstep` and `make unmute` run the settling benches of
+benches/settling.toml outside CI and print their figures. The first steps VT
+at tt and ss_cold (about 2 minutes each), and the second leaves mute with five
+mismatch samples at ss_cold and at ff_hot (about 26 minutes for both with
+`make -j2`).
 
 ## Tools
 

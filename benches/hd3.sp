@@ -58,37 +58,10 @@ reset
 let supply = v(vdd)
 set vsup = "$&supply"
 
-* mid VT, where the lattice phase lies halfway between its two ends
-alter vvt dc = 0
-ac lin 1 5e6 5e6
-let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-set phase_low = "$&lattice_deg"
-alter vvt dc = $vsup
-ac lin 1 5e6 5e6
-let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-let span = lattice_deg - $phase_low
-let span = span - 360 * floor((span + 180) / 360)
-set phase_span = "$&span"
-set lower = 0
-set upper = $vsup
-repeat 12
-  let middle = ($lower + $upper) / 2
-  set vtm = "$&middle"
-  alter vvt dc = $vtm
-  ac lin 1 5e6 5e6
-  let lattice_deg = 180 / pi * ph((v(xcore.xfrontend.latp) - v(xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-  let moved = lattice_deg - $phase_low
-  let moved = moved - 360 * floor((moved + 180) / 360)
-  let share = moved / $phase_span
-  if share < 0.5
-    set lower = $vtm
-  else
-    set upper = $vtm
-  end
-end
-let vt_mid = ($lower + $upper) / 2
+* mid VT
+set lattice = xcore.xfrontend
+source $ROOT/benches/midvt.ctl
 print vt_mid
-set vtmid = "$&vt_mid"
 
 * every state up to polarity, each at mid VT and at VT = VDD
 save v(outp) v(outn)

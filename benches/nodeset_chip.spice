@@ -4,3 +4,9 @@
 .nodeset v(inp)={vicm} v(inn)={vicm} v(xchip.xcore.xfrontend.latp)={vicm} v(xchip.xcore.xfrontend.latn)={vicm}
 .nodeset v(xchip.xcore.xfrontend.xlattice.midp1)={vicm} v(xchip.xcore.xfrontend.xlattice.midp2)={vicm} v(xchip.xcore.xfrontend.xlattice.midp3)={vicm} v(xchip.xcore.xfrontend.xlattice.midp4)={vicm} v(xchip.xcore.xfrontend.xlattice.midp5)={vicm}
 .nodeset v(xchip.xcore.xfrontend.xlattice.midn1)={vicm} v(xchip.xcore.xfrontend.xlattice.midn2)={vicm} v(xchip.xcore.xfrontend.xlattice.midn3)={vicm} v(xchip.xcore.xfrontend.xlattice.midn4)={vicm} v(xchip.xcore.xfrontend.xlattice.midn5)={vicm}
+
+* ota first stage in power-down
+* with its bias lines clamped the stage floats to a level that leakage sets (0.21 V at ss_cold,
+* VDD at ff_hot), so the decks take it from their first operating point, which is in power-down
+.param guess_stage={0.5*vdd}
+.nodeset v(xchip.xcore.xota.stagep)={guess_stage} v(xchip.xcore.xota.stagen)={guess_stage}

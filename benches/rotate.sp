@@ -26,46 +26,25 @@ rd2 d2s d2 100
 rd3 d3s d3 100
 rd4 d4s d4 100
 
-.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+
+* newton start from this operating point
+let guess = v(xchip.xcore.xota.stagep)
+set guess_stage = "$&guess"
+alterparam guess_stage = $guess_stage
+reset
 let supply = v(vdd)
 let half = supply / 2
 set vsup = "$&supply"
 set vhalf = "$&half"
 
-* mid VT, where the lattice phase lies halfway between its two ends
-alter vvt dc = 0
-ac lin 1 5e6 5e6
-let lattice_deg = 180 / pi * ph((v(xchip.xcore.xfrontend.latp) - v(xchip.xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-set phase_low = "$&lattice_deg"
-alter vvt dc = $vsup
-ac lin 1 5e6 5e6
-let lattice_deg = 180 / pi * ph((v(xchip.xcore.xfrontend.latp) - v(xchip.xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-let span = lattice_deg - $phase_low
-let span = span - 360 * floor((span + 180) / 360)
-set phase_span = "$&span"
-set lower = 0
-set upper = $vsup
-repeat 12
-  let middle = ($lower + $upper) / 2
-  set vtm = "$&middle"
-  alter vvt dc = $vtm
-  ac lin 1 5e6 5e6
-  let lattice_deg = 180 / pi * ph((v(xchip.xcore.xfrontend.latp) - v(xchip.xcore.xfrontend.latn)) / (v(xsource.sp) - v(xsource.sn)))
-  let moved = lattice_deg - $phase_low
-  let moved = moved - 360 * floor((moved + 180) / 360)
-  let share = moved / $phase_span
-  if share < 0.5
-    set lower = $vtm
-  else
-    set upper = $vtm
-  end
-end
-let vt_mid = ($lower + $upper) / 2
+* mid VT
+set lattice = xchip.xcore.xfrontend
+source $ROOT/benches/midvt.ctl
 let lattice_span_deg = $phase_span
 print vt_mid lattice_span_deg
 set vtfinal = "$&vt_mid"

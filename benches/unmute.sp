@@ -31,6 +31,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+
+* newton start from this operating point
+let guess = v(xchip.xcore.xota.stagep)
+set guess_stage = "$&guess"
+alterparam guess_stage = $guess_stage
+reset
 let supply = v(vdd)
 set vsup = "$&supply"
 

@@ -29,6 +29,7 @@ rpd pds pd 100
 ren ens en_path 100
 rrst rsts rst 100
 
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -46,11 +47,17 @@ let guess = v(xcore.cmloop)
 set guess_cmloop = "$&guess"
 let guess = v(xcore.xfrontend.xgmi.xunit1.left_drain)
 set guess_drain = "$&guess"
+let guess = v(xcore.xota.stagep)
+set guess_stage = "$&guess"
+let guess = v(xcore.xfrontend.xgmi.replica_drain)
+set guess_replica = "$&guess"
 alterparam guess_nbias = $guess_nbias
 alterparam guess_pbias = $guess_pbias
 alterparam guess_sum = $guess_sum
 alterparam guess_cmloop = $guess_cmloop
 alterparam guess_drain = $guess_drain
+alterparam guess_stage = $guess_stage
+alterparam guess_replica = $guess_replica
 reset
 let supply = v(vdd)
 set vsup = "$&supply"

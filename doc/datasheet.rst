@@ -767,7 +767,7 @@ OTA and feedback
    unit return sources and the two replica returns, so the summing nodes sit
    at VCM in every state and corner.
    While rst is high it presets preturn on a replica return source, and PD
-   pulls preturn to VDD. In the OTA, rst shorts the outputs and the first
+   pulls preturn to VDD and holds the loop amplifier's tail at VDD. In the OTA, rst shorts the outputs and the first
    stage. The feedback is res_high_po of 3.2 kOhm (W=1.41, L=12.6) in
    parallel with a 20 um cap_mim_m3_1 (about 0.8 pF) per side, whose pole
    stays above 45 MHz at ss_hot, with the resistor bodies on the substrate.

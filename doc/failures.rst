@@ -229,6 +229,37 @@ Gmin stepping after every tuning point
    digits printed (0 and 2.2607 dB). The bandwidth, stability, hd3 and noise
    benches at ss_cold also stepped only at their first operating point.
 
+   The decks of the whole rotator (rotate, wake and unmute) find mid VT with
+   the channel in power-down, and there every one of their fourteen
+   operating points fell into gmin stepping at ss_cold, ss_hot, ff_cold and
+   ff_hot. With nbias clamped to VSS, the summing-node loop's tail and the
+   sources of both of its pairs had no DC path and sat at a level that only
+   leakage set (1.75 V at ff_hot). A minimum PMOS on pdbar now holds that tail
+   at VDD in power-down, which keeps both pairs off, so it draws no current
+   (PD current 0.865 uA at ff_hot before and after). The OTA's first stage
+   also floats in power-down, at 0.21 V at ss_cold and at VDD at ff_hot, so
+   these decks take its guess from their first operating point, which is in
+   power-down. Rotate and wake then stepped only at their first operating
+   point at tt and ss_cold, and their figures were unchanged to the digits
+   printed. The wake deck forces three flip-flop outputs high against the
+   asserted clear for its transient's operating point, which needs more than
+   Newton's default 100 iterations, so that deck allows 200.
+
+   Two cases are left. At ff_cold the rotate deck's power-down operating
+   points still step, and at ff_hot the wake deck's transient operating
+   point does. In power-down the OTA's outputs and internal nodes sit where
+   leakage puts them (the outputs at 1.98 V at ff_hot and 0.08 V at
+   ff_cold), and a guess from the first operating point for every node of
+   the channel did not make ff_cold converge either. A power-down level for
+   those nodes belongs in the drawn OTA and has not been drawn.
+
+   The KLU solver runs the coverage, stability, bandwidth, hd3, startup, pd,
+   power and vtstep decks, where it gave the same figures in about a third
+   less time. In the decks of the whole rotator it sent every power-down
+   operating point into gmin stepping where the default solver converged, so
+   those decks keep the default solver, as does noise, whose .noise KLU
+   breaks.
+
 Noise stretch row
    The 10 nV/rtHz stretch row is missed and stays printed with its best
    figure. The attempts below are its record. Each figure is input-referred

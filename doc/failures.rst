@@ -240,8 +240,8 @@ Gmin stepping after every tuning point
    also floats in power-down, at 0.21 V at ss_cold and at VDD at ff_hot, so
    these decks take its guess from their first operating point, which is in
    power-down. Rotate and wake then stepped only at their first operating
-   point at tt and ss_cold, and their figures were unchanged to the digits
-   printed. The wake deck forces three flip-flop outputs high against the
+   point at tt and ss_cold, and their figures moved by less than 0.0001
+   degree and 0.0001 us. The wake deck forces three flip-flop outputs high against the
    asserted clear for its transient's operating point, which needs more than
    Newton's default 100 iterations, so that deck allows 200.
 

@@ -15,7 +15,7 @@ vpd pds 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
 rclk clks clk 100
 rpd pds pd 100
 
-* diagonal state 1010, every unit on
+* diagonal state 1010, ten units on, the most of any state
 vd1 d1s 0 {vdd}
 vd2 d2s 0 0
 vd3 d3s 0 {vdd}

@@ -223,9 +223,9 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-20 in a clean clone after the model, the sequencer's bench
-and its flow were added. That run ended SIGNOFF PASS, and the two
-stretch rows, which gate nothing, were missed. The source column says whether
+made on 2026-12-20 in a clean clone (commit 82f5499), after the revision for
+linearity and noise. That run ended SIGNOFF PASS. Of the two stretch rows,
+which gate nothing, HD3 was met and noise was missed. The source column says whether
 the row's bench held the OTA extracted from its layout, with every other block
 from its schematic, or held schematic blocks only. Typical is the range over the
 typical-corner mismatch samples, or the one typical run of a row without
@@ -243,8 +243,8 @@ samples. Worst is over the five corners and their samples.
      - Source
    * - Sector error, eight states at mid VT, transient with the sequencer
      - 22.5 deg max
-     - 0.12 deg
-     - 8.2 deg
+     - 0.14 deg
+     - 8.5 deg
      - ff_cold
      - OTA extracted
    * - Widest phase gap at 5 MHz, 8 states by 9 VT points
@@ -255,38 +255,38 @@ samples. Worst is over the five corners and their samples.
      - OTA extracted
    * - Gain spread at 5 MHz, every state and VT point
      - 4 dB max
-     - 0.57 to 0.61 dB
-     - 3.12 dB
+     - 0.56 to 0.64 dB
+     - 3.17 dB
      - ff_cold
      - OTA extracted
    * - Lattice range, VT from 0 to VDD, input common mode 0.50 and 0.60 V
      - 60 deg min
-     - 97.3 to 101.0 deg
-     - 79.8 deg
+     - 98.5 to 101.7 deg
+     - 86.1 deg
      - ss_hot, 0.60 V
      - schematic
    * - Closed-loop -3 dB bandwidth
      - 30 MHz min
-     - 54.8 to 55.7 MHz
-     - 40.2 MHz
+     - 53.2 to 54.2 MHz
+     - 37.5 MHz
      - ss_hot
      - OTA extracted
    * - Differential loop phase margin
      - 60 deg min
-     - 82.4 to 86.7 deg
-     - 78.2 deg
+     - 74.5 to 78.0 deg
+     - 73.3 deg
      - ff_cold
      - OTA extracted
    * - Output common-mode loop phase margin
      - 55 deg min
-     - 78.0 to 78.9 deg
-     - 76.2 deg
+     - 76.3 to 77.2 deg
+     - 75.1 deg
      - ff_cold
      - OTA extracted
    * - Summing-node common-mode loop phase margin
      - 55 deg min
-     - 78.3 to 79.2 deg
-     - 77.0 deg
+     - 87.6 to 87.8 deg
+     - 87.0 deg
      - ff_cold
      - OTA extracted
    * - Reference settling after PD release, a 10 us ramp and a dip to 0.9 V
@@ -297,43 +297,43 @@ samples. Worst is over the five corners and their samples.
      - schematic
    * - READY after PD release
      - 1 us max
-     - 0.58 us
      - 0.63 us
+     - 0.73 us
      - ss_cold
      - OTA extracted
    * - Phase 1 us after PD release against its final value, mid VT
      - 2 deg max
-     - 0.001 to 0.002 deg
-     - 0.002 deg
+     - 0.11 to 0.13 deg
+     - 0.23 deg
      - ss_hot
      - OTA extracted
-   * - Active power with the echo applied
+   * - Active power with the echo applied, state 1010
      - 7 mW max
-     - 3.64 mW
+     - 5.05 mW
      -
      - tt
      - OTA extracted
    * - Supply current with PD high and CLK running
      - 2 uA max
      -
-     - 0.92 uA
+     - 0.90 uA
      - ff_hot
      - OTA extracted
    * - Input-referred noise at 5 MHz, estimated from .noise (stretch)
      - 10 nV/rtHz max
-     - 41.8 nV/rtHz
-     - 57.1 nV/rtHz
+     - 16.7 nV/rtHz
+     - 20.6 nV/rtHz
      - ss_hot
      - OTA extracted
    * - HD3 at 200 mVpp differential input (stretch)
      - -50 dBc max
-     - -45.9 dBc
-     - -44.8 dBc
+     - -64.0 dBc
+     - -60.1 dBc
      - ss_cold
      - OTA extracted
    * - Model against the transistors, worst state at mid VT
      - 3 deg max
-     - 0.12 deg
+     - 0.046 deg
      -
      - tt
      - model and OTA extracted
@@ -382,48 +382,122 @@ worst of the eight cases. Noise is an estimate from .noise, because ngspice's
 devices are silent in transient. The noise bench keeps the 200 Ohm source
 silent, so the source's own 1.8 nV/rtHz is not part of its figure.
 
-The two stretch rows in the table above belong to the first design, whose
-benches took states 1000 and 1010 only. The lattice, follower, quadrature
-network, transconductor unit and feedback network have since been revised for
-linearity and noise. In a CI run of the revised channel in a clean clone on
-2026-12-20 (OTA extracted) the noise row read 16.7 nV/rtHz at tt and
-20.6 nV/rtHz at ss_hot, against 41.8 and 57.1 for the first design.
-
-The revision's cases at tt are given below. The noise column comes from
-``make breakdown`` and the HD3 column from ``signoff sim signoff/rotator.toml
-hd3 --corner tt --samples 0``, both run on 2026-12-20 with schematic blocks
-and the extracted OTA. Mid VT was 1.270 V in both runs.
+The table below gives every case at every corner from the CI run named
+above (schematic blocks with the extracted OTA, no mismatch). Mid VT was
+1.270 V at tt, 1.301 V at ss_cold, 1.274 V at ss_hot, 1.255 V at ff_cold and
+1.234 V at ff_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Noise at tt (nV/rtHz)
-     - HD3 at tt (dBc)
+     - HD3 tt (dBc)
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Noise tt (nV/rtHz)
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - 1000, mid VT
-     - 15.13
      - -80.7
+     - -75.5
+     - -77.1
+     - -77.4
+     - -75.4
+     - 15.1
+     - 16.1
+     - 20.6
+     - 11.4
+     - 14.4
    * - 1000, VT = VDD
-     - 13.81
      - -78.5
+     - -74.3
+     - -85.1
+     - -68.3
+     - -94.8
+     - 13.8
+     - 15.1
+     - 19.7
+     - 10.0
+     - 12.9
    * - 1010, mid VT
-     - 16.72
      - -64.5
+     - -60.1
+     - -63.4
+     - -69.4
+     - -69.6
+     - 16.7
+     - 16.2
+     - 20.1
+     - 13.8
+     - 17.1
    * - 1010, VT = VDD
-     - 15.35
      - -69.9
+     - -61.8
+     - -68.5
+     - -69.0
+     - -89.5
+     - 15.3
+     - 15.1
+     - 19.2
+     - 12.3
+     - 15.6
    * - 0010, mid VT
-     - 15.14
      - -64.0
+     - -61.1
+     - -65.1
+     - -66.4
+     - -66.5
+     - 15.1
+     - 13.4
+     - 16.4
+     - 14.5
+     - 17.5
    * - 0010, VT = VDD
-     - 13.83
      - -71.6
+     - -62.0
+     - -74.3
+     - -75.2
+     - -91.6
+     - 13.8
+     - 12.5
+     - 15.6
+     - 13.1
+     - 16.0
    * - 1110, mid VT
-     - 16.12
      - -68.2
+     - -62.2
+     - -70.1
+     - -70.2
+     - -69.9
+     - 16.1
+     - 15.6
+     - 19.4
+     - 13.3
+     - 16.6
    * - 1110, VT = VDD
-     - 14.79
      - -70.4
+     - -60.7
+     - -67.8
+     - -69.3
+     - -91.4
+     - 14.8
+     - 14.6
+     - 18.6
+     - 11.9
+     - 15.1
+
+HD3 meets the -50 dBc row in every case at every corner, -60.1 dBc at worst
+(ss_cold, state 1010, mid VT). Noise misses the 10 nV/rtHz row everywhere,
+20.6 nV/rtHz at worst (ss_hot, state 1000, mid VT). The first design, whose
+benches took states 1000 and 1010 only, read -44.8 dBc and 57.1 nV/rtHz.
+
+The cases at tt were also run on their own with ``make breakdown`` (noise)
+and ``signoff sim signoff/rotator.toml hd3 --corner tt --samples 0`` on
+2026-12-20, with the same figures to the digits printed.
 
 The third harmonic is made in the lattice at mid VT, where the triode shunts
 conduct at small overdrive and their conductance follows the echo across them.
@@ -431,8 +505,7 @@ The I path's RC low-pass attenuates the 15 MHz harmonic while the Q path's CR
 high-pass passes it nearly whole, so the states that use Q units read worst.
 With one shunt per arm the first design read -44.8 dBc at ss_cold in state
 1010. Each shunt is now six bootstrapped devices in series, and the worst case
-at tt reads -64.0 dBc (state 0010, mid VT) against the -50 dBc row. This
-datasheet gives the revision's HD3 at tt only.
+at tt reads -64.0 dBc (state 0010, mid VT) against the -50 dBc row.
 
 The noise row is missed. The table below splits the input-referred noise at
 5 MHz, tt and mid VT by block, from the same ``make breakdown`` run (the noise
@@ -563,14 +636,14 @@ pbias units). In the CI run above it ended SIGNOFF PASS.
      - ff_hot
    * - Differential loop phase margin
      - 60 deg min
-     - 75.9 deg
-     - 88.2 deg
-     - 64.8 deg
+     - 83.4 deg
+     - 95.2 deg
+     - 72.1 deg
    * - Crossover
      -
-     - 78.1 MHz
-     - 88.5 MHz
-     - 71.6 MHz
+     - 102.1 MHz
+     - 125.4 MHz
+     - 89.1 MHz
    * - Loop gain at 1 kHz
      -
      - 47.4 dB
@@ -589,13 +662,15 @@ Crossed corners
 
 Each short bench was run once without mismatch at fourteen corners that lie
 within the specification's ranges and that the locked set leaves out
-(benches/crossed.toml), with the OTA extracted, on 2026-12-20. These runs came
-before the reference monitor's pull-up was changed (see the reference below)
-and were not repeated after it. The locked corners' figures in the CI run after
-the change are the same as before it to the digits printed here. ``make
-crossings`` repeats the set. Every row was met at every crossing, and no block
-stopped working. The rotate bench ran at the two crossings with the largest
-sector error estimated from the coverage points.
+(benches/crossed.toml), with the OTA extracted, by ``make -j6 crossings`` on
+2026-12-20 (61 core-minutes, 14 minutes of wall time). These runs came after
+the Newton guesses of the revision and before the summing-node loop's
+power-down device was added, which changes nothing while the channel runs
+(the PD current at ff_hot read 0.865 uA with and without it). Every row was
+met at every crossing, and no block stopped working. The rotate bench ran at
+the two crossings with the largest sector error estimated from the coverage
+points. The last column is the worst of the CI run above, with mismatch, at
+the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -603,57 +678,60 @@ sector error estimated from the coverage points.
    * - Row
      - Worst at a crossing
      - Crossing
-     - Nearest locked corner (no mismatch)
+     - Worst at the locked corners
    * - Lattice range
-     - 74.2 deg
+     - 79.0 deg
      - ss, 1.62 V, 85 C, low passives, 0.60 V
-     - 81.0 deg (ss_hot)
+     - 86.1 deg (ss_hot)
    * - Gain spread
-     - 2.96 dB
+     - 3.07 dB
      - ss, 1.62 V, -20 C, low passives
-     - 2.37 dB (ss_cold)
+     - 3.17 dB (ff_cold)
    * - Bandwidth
-     - 38.2 MHz
+     - 37.9 MHz
      - ff, 1.98 V, 85 C, high passives
-     - 40.4 MHz (ss_hot)
+     - 37.5 MHz (ss_hot)
    * - Differential margin
-     - 79.7 deg
-     - ss, 1.62 V, -20 C, low passives
-     - 88.7 deg (ss_cold)
+     - 69.3 deg
+     - ss, 1.62 V, 85 C, low passives
+     - 73.3 deg (ff_cold)
    * - Output common-mode margin
-     - 73.7 deg
+     - 71.2 deg
      - ss, 1.62 V, -20 C, low passives
-     - 78.7 deg (ss_cold)
+     - 75.1 deg (ff_cold)
    * - Summing-node common-mode margin
-     - 76.6 deg
-     - fs, 1.62 V, -20 C
-     - 79.2 deg (ss_cold)
+     - 87.2 deg
+     - fs, 1.98 V, -20 C
+     - 87.0 deg (ff_cold)
    * - Reference settling
      - 0.141 us
      - fs, 1.62 V, -20 C
-     - 0.162 us (ss_cold)
+     - 0.171 us (ss_cold)
    * - READY after PD release
-     - 0.631 us
-     - sf, 1.62 V, -20 C
-     - 0.63 us (ss_cold)
+     - 0.681 us
+     - fs, 1.62 V, -20 C
+     - 0.731 us (ss_cold)
    * - Wake phase
-     - 0.003 deg
-     - fs, 1.62 V, 85 C
-     -
+     - 0.28 deg
+     - ff, 1.62 V, 85 C
+     - 0.23 deg (ss_hot)
    * - PD current
-     - 0.86 uA
+     - 0.87 uA
      - ff, 1.98 V, 85 C, high passives
-     - 0.86 uA (ff_hot)
+     - 0.90 uA (ff_hot)
    * - Sector error
-     - 8.6 deg
+     - 8.7 deg
      - ss, 1.62 V, -20 C, low passives
-     - 6.0 deg (ss_cold)
+     - 8.5 deg (ff_cold)
 
 The phase gap was 0 at every crossing. The lattice range is smallest where slow
 devices at 1.62 V and 85 C give the shunts the least overdrive while low
 resistors shorten the arms, and the margins are smallest where low Miller and
-feedback passives raise the crossover while slow, cold devices keep the second
-pole low.
+feedback passives raise the crossover while slow devices keep the second pole
+low. In these runs the rotate and wake decks still used the KLU solver and
+fell into gmin stepping at their power-down operating points at most
+crossings, and the stability deck stepped at three crossings (ff_hot_rc_high,
+fs_cold_1v98 and sf_hot_1v62).
 
 Curves
 ------

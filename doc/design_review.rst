@@ -306,7 +306,10 @@ misses its figure.
        sources at the summing nodes' level at ss_cold, and at ff_hot a
        subthreshold balance against the open tail switch holds them 51 mV
        below the gates), so the unit was not changed. Coverage at ss_cold
-       then took 104 s instead of 584 s.
+       then took 104 s instead of 584 s. With mismatch at ff_cold the muted
+       units' pair sources, cancellation tails and return sources float on
+       leakage and coverage still steps at most points, which is not fixed,
+       and CI took 2619 s against the 30-minute aim.
      - coverage logs at tt and ss_cold free of gmin stepping after the first
        operating point; CI's printed wall time
    * - 30

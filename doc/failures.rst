@@ -239,19 +239,39 @@ Gmin stepping after every tuning point
    (PD current 0.865 uA at ff_hot before and after). The OTA's first stage
    also floats in power-down, at 0.21 V at ss_cold and at VDD at ff_hot, so
    these decks take its guess from their first operating point, which is in
-   power-down. Rotate and wake then stepped only at their first operating
-   point at tt and ss_cold, and their figures moved by less than 0.0001
+   power-down. Without mismatch, rotate and wake then stepped only at their
+   first operating point at tt and ss_cold, and their figures moved by less than 0.0001
    degree and 0.0001 us. The wake deck forces three flip-flop outputs high against the
    asserted clear for its transient's operating point, which needs more than
    Newton's default 100 iterations, so that deck allows 200.
 
-   Two cases are left. At ff_cold the rotate deck's power-down operating
-   points still step, and at ff_hot the wake deck's transient operating
-   point does. In power-down the OTA's outputs and internal nodes sit where
+   Several cases are left. Without mismatch the rotate deck's power-down
+   operating points still step at ff_cold, and the wake deck's transient
+   operating point does at ff_hot. In the CI run of 2026-12-20 (commit
+   82f5499) rotate also stepped at ss_hot, and wake in four or five of its
+   mismatch samples at every corner but tt. In power-down the OTA's outputs and internal nodes sit where
    leakage puts them (the outputs at 1.98 V at ff_hot and 0.08 V at
    ff_cold), and a guess from the first operating point for every node of
    the channel did not make ff_cold converge either. A power-down level for
    those nodes belongs in the drawn OTA and has not been drawn.
+
+   At ff_cold with mismatch the coverage, stability and bandwidth decks still
+   fall into gmin stepping at most points (67 to 94 steppings in nine of the
+   ten coverage samples of the CI run of 2026-12-20, commit 82f5499, at 350
+   to 440 s a sample against about 66 s elsewhere), although the same decks
+   converge directly at ff_cold without mismatch. A guess for every node
+   from a converged solution did not help there. Two solutions of one point, one reached by gmin stepping
+   and one by ngspice's transient operating point, differed by 47 mV at the
+   sources and tail of every muted unit's pair, by 4.5 mV at its
+   cancellation tail and by 11 mV at its return sources, and by less than
+   0.3 mV anywhere else. At -20 C with fast devices these nodes of a muted
+   unit are held only by subthreshold leakage, so Newton cannot settle them.
+   A PMOS that holds the tail and the cancellation tail on cm while muted
+   removed the first two differences but not the stepping, because the
+   return sources then still float. Holding them needs the muted unit's
+   return sources switched off at their gates rather than at their common
+   source, which changes the unit and was not done here. It is the largest
+   single cost of a CI run.
 
    The KLU solver runs the coverage, stability, bandwidth, hd3, startup, pd,
    power and vtstep decks, where it gave the same figures in about a third
@@ -287,7 +307,8 @@ Noise stretch row
         - Also bootstrapped lattice shunts, switched units with a replica,
           feedback at 3.2 kOhm
         - 16.7 nV/rtHz at tt, 20.6 at ss_hot
-        - CI rerun in a clean clone, states 1000, 1010, 0010 and 1110
+        - CI runs in a clean clone, the last on 2026-12-20 (commit 82f5499),
+          states 1000, 1010, 0010 and 1110
 
    During the first design a unit with less degeneration lowered the noise
    only a little and cost HD3. No figure of it was kept.

@@ -31,43 +31,44 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the `signoff run` of signoff/rotator.toml that
-`.ci/run` made on 2026-12-20 in a clean clone with an empty HOME. In every
-bench that holds the OTA, the OTA was simulated from the netlist extracted
-from its drawn layout (capacitance only), and every other block from its
-schematic. The lattice and start-up benches hold no OTA, so their rows are
-schematic alone. The model row compares the real-number model with the
-transistors, the logic rows come from Icarus, and the flow rows from the
-kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row was
-met at every corner and sample, and the two stretch rows, which gate nothing,
-were missed (signoff/pending lists them). The typical column is the range
-over the typical-corner samples, or the one typical run where a row has no
-samples. That CI run took 1021 s of wall time on 8 cores.
+`.ci/run` made on 2026-12-20 in a clean clone (commit 82f5499) with an empty
+HOME. In every bench that holds the OTA, the OTA was simulated from the
+netlist extracted from its drawn layout (capacitance only), and every other
+block from its schematic. The lattice and start-up benches hold no OTA, so
+their rows are schematic alone. The model row compares the real-number model
+with the transistors, the logic rows come from Icarus, and the flow rows from
+the kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row
+was met at every corner and sample. Of the two stretch rows, which gate
+nothing, HD3 was met in every case and noise was missed (signoff/pending
+lists it). The typical column is the range over the typical-corner samples,
+or the one typical run where a row has no samples. That CI run took 2619 s
+of wall time on 8 cores, against the 30-minute aim (see below).
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, sector error of the eight states at mid VT, whole channel with the sequencer | at most 22.5 deg | 0.12 deg | 0.12 deg | tt | extracted OTA | met |
-| function, the same at every corner | at most 22.5 deg | 0.12 deg | 8.2 deg | ff_cold | extracted OTA | met |
+| function_tt, sector error of the eight states at mid VT, whole channel with the sequencer | at most 22.5 deg | 0.14 deg | 0.14 deg | tt | extracted OTA | met |
+| function, the same at every corner | at most 22.5 deg | 0.14 deg | 8.5 deg | ff_cold | extracted OTA | met |
 | phase_gap, widest gap at 5 MHz over 8 states by 9 VT points | at most 5 deg | 0 deg | 0 deg | every sample | extracted OTA | met |
-| gain_spread at 5 MHz over every state and VT point | at most 4 dB | 0.57 to 0.61 dB | 3.12 dB | ff_cold, sample 1 | extracted OTA | met |
-| lattice_range, input common mode 0.50 and 0.60 V | at least 60 deg | 97.3 to 101.0 deg | 79.8 deg | ss_hot, 0.60 V, sample 10 | schematic | met |
-| bandwidth, closed-loop -3 dB, states 1000, 1010 and mute | at least 30 MHz | 54.8 to 55.7 MHz | 40.2 MHz | ss_hot, sample 3 | extracted OTA | met |
-| pm_differential | at least 60 deg | 82.4 to 86.7 deg | 78.2 deg | ff_cold, sample 4 | extracted OTA | met |
-| pm_common_mode, output common-mode loop | at least 55 deg | 78.0 to 78.9 deg | 76.2 deg | ff_cold, sample 4 | extracted OTA | met |
-| pm_summing_cm, summing-node common-mode loop | at least 55 deg | 78.3 to 79.2 deg | 77.0 deg | ff_cold, sample 5 | extracted OTA | met |
+| gain_spread at 5 MHz over every state and VT point | at most 4 dB | 0.56 to 0.64 dB | 3.17 dB | ff_cold, sample 1 | extracted OTA | met |
+| lattice_range, input common mode 0.50 and 0.60 V | at least 60 deg | 98.5 to 101.7 deg | 86.1 deg | ss_hot, 0.60 V, sample 3 | schematic | met |
+| bandwidth, closed-loop -3 dB, states 1000, 1010 and mute | at least 30 MHz | 53.2 to 54.2 MHz | 37.5 MHz | ss_hot, sample 2 | extracted OTA | met |
+| pm_differential | at least 60 deg | 74.5 to 78.0 deg | 73.3 deg | ff_cold, sample 4 | extracted OTA | met |
+| pm_common_mode, output common-mode loop | at least 55 deg | 76.3 to 77.2 deg | 75.1 deg | ff_cold, sample 4 | extracted OTA | met |
+| pm_summing_cm, summing-node common-mode loop | at least 55 deg | 87.6 to 87.8 deg | 87.0 deg | ff_cold, sample 2 | extracted OTA | met |
 | bias_startup, settling after PD release, a 10 us ramp and a dip to 0.9 V | at most 0.5 us | 0.11 to 0.12 us | 0.17 us | ss_cold, sample 4 | schematic | met |
-| ready_time, READY after PD release | at most 1 us | 0.58 us | 0.63 us | ss_cold, sample 5 | extracted OTA | met |
-| wake_phase, phase 1 us after PD release against its final value, at mid VT | at most 2 deg | 0.001 to 0.002 deg | 0.002 deg | ss_hot, sample 4 | extracted OTA | met |
-| active_power, typical corner | at most 7 mW | 3.64 mW | | tt | extracted OTA | met |
-| pd_current, PD high and CLK running, ff_hot | at most 2 uA | | 0.92 uA | ff_hot, sample 4 | extracted OTA | met |
-| model_phase, model against the transistors, worst state at mid VT | at most 3 deg | 0.12 deg | | tt | model, extracted OTA | met |
+| ready_time, READY after PD release | at most 1 us | 0.63 us | 0.73 us | ss_cold, sample 3 | extracted OTA | met |
+| wake_phase, phase 1 us after PD release against its final value, at mid VT | at most 2 deg | 0.11 to 0.13 deg | 0.23 deg | ss_hot, sample 5 | extracted OTA | met |
+| active_power, typical corner, state 1010 | at most 7 mW | 5.05 mW | | tt | extracted OTA | met |
+| pd_current, PD high and CLK running, ff_hot | at most 2 uA | | 0.90 uA | ff_hot, sample 4 | extracted OTA | met |
+| model_phase, model against the transistors, worst state at mid VT | at most 3 deg | 0.046 deg | | tt | model, extracted OTA | met |
 | logic_bench, failed checks of the sequencer's bench and reset test | 0 | 0 | | | Icarus | met |
 | logic_checks, checks made | at least 1 | 261 | | | Icarus | met |
 | logic_reset, outputs unknown after reset, RTL and synthesised cells | 0 | 0 | | | Icarus | met |
 | flow_setup, worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 ns | 17.87 ns | | | OpenROAD | met |
 | flow_hold, worst hold slack, the same | at least 0 ns | 0.104 ns | | | OpenROAD | met |
 | flow_routing, detailed-routing violations | 0 | 0 | | | OpenROAD | met |
-| input_noise at 5 MHz, estimated from .noise, worst of states 1000 and 1010 at mid VT and VT = VDD (stretch) | at most 10 nV/rtHz | 41.8 nV/rtHz | 57.1 nV/rtHz | ss_hot, state 1000, mid VT | extracted OTA | missed |
-| hd3 at 200 mVpp differential input, the same four cases (stretch) | at most -50 dBc | -45.9 dBc | -44.8 dBc | ss_cold, state 1010, mid VT | extracted OTA | missed |
+| input_noise at 5 MHz, estimated from .noise, worst of states 1000, 1010, 0010 and 1110 at mid VT and VT = VDD (stretch) | at most 10 nV/rtHz | 16.7 nV/rtHz | 20.6 nV/rtHz | ss_hot, state 1000, mid VT | extracted OTA | missed |
+| hd3 at 200 mVpp differential input, the same eight cases (stretch) | at most -50 dBc | -64.0 dBc | -60.1 dBc | ss_cold, state 1010, mid VT | extracted OTA | met |
 
 The drawn OTA has its own configuration, signoff/ota.toml, which ended
 SIGNOFF PASS in the same CI run. Its layout is 68.5 um by 86.8 um
@@ -75,22 +76,30 @@ SIGNOFF PASS in the same CI run. Its layout is 68.5 um by 86.8 um
 kit's KLayout deck or in Magic's full rules, and matches its schematic in
 LVS. Its own row, the differential margin of the extracted OTA alone with its
 feedback network, the rated load, 0.5 pF on each summing node and a fixed
-bias from the bench, was 75.9 deg at tt, 88.2 deg at ss_cold and 64.8 deg at
+bias from the bench, was 83.4 deg at tt, 95.2 deg at ss_cold and 72.1 deg at
 ff_hot, against the specification's 60 deg.
 
 The four planted faults were caught in the same run: the Miller capacitors
 drawn a tenth of their area by the layout script fail LVS of the OTA, a
 miswired start-up injector fails bias_startup, a decoder enable taken from
-the wrong pin fails model_phase (9.5 deg when the model bench was run by hand
+the wrong pin fails model_phase (9.7 deg when the model bench was run by hand
 on a patched copy), and a synchroniser without its asynchronous clear fails
 logic_bench.
+
+The CI run took 2619 s, over the 30-minute aim. Every operating point of
+every bench converged by Newton at tt, but at ff_cold with mismatch the
+coverage samples fell into gmin stepping at most points and took 350 to
+440 s each against about 66 s elsewhere, and the wake bench stepped in some
+samples at the other corners. doc/failures.rst (Gmin stepping after every
+tuning point) gives the cause, the floating nodes of a muted unit, and the
+circuit change that it needs.
 
 Every transistor row also held at fourteen crossed corners within the
 specification's ranges (slow devices at 1.98 V, fast devices at 1.62 V, fast
 devices with high passives, slow devices with low passives, sf and fs), each
 bench run once without mismatch on 2026-12-20 with the extracted OTA, as
-`make crossings` repeats them, before the reference monitor's pull-up was
-changed. The datasheet lists the worst crossing of each row.
+`make crossings` repeats them, before the summing-node loop's power-down
+device was added. The datasheet lists the worst crossing of each row.
 
 ## Commands
 
@@ -106,7 +115,8 @@ the sequencer. `make sim BENCH=coverage CORNER=ss_hot SAMPLES=10` runs any bench
 `make layout` draws the OTA into build/gds/ota.gds, `make plots` redraws the
 datasheet's curves from typical-corner runs and the layout plot, and
 `make crossings` runs each short bench at the fourteen crossed corners of
-benches/crossed.toml (about 80 minutes on one core, outside CI).
+benches/crossed.toml (about 61 core-minutes, 14 minutes with `make -j6`,
+outside CI).
 `make vtstep` and `make unmute` run the settling benches of
 benches/settling.toml outside CI and print their figures. The first steps VT
 at tt and ss_cold (about 2 minutes each), and the second leaves mute with five
@@ -136,11 +146,11 @@ other tools are present.
 | spice/ | One leaf block a file (bias, lattice, follower, quadrature, gm_unit, decoder, ota, sumloop, feedback) and the parents transconductor, frontend, rotator_core and rotator |
 | layout/ | The Magic Tcl script that draws the OTA |
 | rtl/ | The wake-up sequencer |
-| model/ | The real-number SystemVerilog model, its parameter script and the block decks that script runs |
+| model/ | The real-number SystemVerilog model, its parameter script, the block decks that script runs, and a VT-step deck of the channel that `python3 measure/vt_step.py` runs by hand to check the model's VT lag |
 | flow/ | The OpenROAD flow configuration, constraints and script for the sequencer |
 | scripts/ | Synthesis script, the netlister that writes the sequencer's transistor netlist from the kit's cell SPICE, and the plot scripts |
-| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice) and the crossed corners (crossed.toml), and the SystemVerilog testbenches of the model and the sequencer |
-| measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth and harmonics, and the commands of the model, logic and flow benches |
+| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice, nodeset_chip.spice), the mid-VT search that several decks source (midvt.ctl), the crossed corners (crossed.toml), the settling benches outside CI (settling.toml), and the SystemVerilog testbenches of the model and the sequencer |
+| measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth, harmonics and settling, and the commands of the model, logic and flow benches |
 | tests/ | Tests of the measurements, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | The channel's configuration (kind models), the OTA's (kind analog), the locked limits and the pending list |
 | doc/ | Datasheet, design review table, design failures and the datasheet's plots |

@@ -39,7 +39,7 @@ xpresetconnect preset rst preturn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16
 xpreturnoff preturn pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down level of the tail
-* with nbias at vss the tail and both pairs' sources had no dc path in power-down, so every
-* operating point there fell into gmin stepping; held at vdd, both pairs stay off
+* with nbias at vss the tail and both pairs' sources had no dc path in power-down, which sent
+* every operating point there into gmin stepping. held at vdd, both pairs stay off
 xsumtailoff sumtail pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -223,7 +223,7 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-20 in a clean clone (commit 82f5499), after the revision for
+made on 2026-12-20 in a clean clone (commit 8dc98a6), after the revision for
 linearity and noise. That run ended SIGNOFF PASS. Of the two stretch rows,
 which gate nothing, HD3 was met and noise was missed. The source column says whether
 the row's bench held the OTA extracted from its layout, with every other block

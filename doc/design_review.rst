@@ -309,7 +309,7 @@ misses its figure.
        then took 104 s instead of 584 s. With mismatch at ff_cold the muted
        units' pair sources, cancellation tails and return sources float on
        leakage and coverage still steps at most points, which is not fixed,
-       and CI took 2619 s against the 30-minute aim.
+       and CI took 1964 s against the 30-minute aim.
      - coverage logs at tt and ss_cold free of gmin stepping after the first
        operating point; CI's printed wall time
    * - 30

@@ -248,7 +248,7 @@ Gmin stepping after every tuning point
    Several cases are left. Without mismatch the rotate deck's power-down
    operating points still step at ff_cold, and the wake deck's transient
    operating point does at ff_hot. In the CI run of 2026-12-20 (commit
-   82f5499) rotate also stepped at ss_hot, and wake in four or five of its
+   8dc98a6) rotate also stepped at ss_hot, and wake in four or five of its
    mismatch samples at every corner but tt. In power-down the OTA's outputs and internal nodes sit where
    leakage puts them (the outputs at 1.98 V at ff_hot and 0.08 V at
    ff_cold), and a guess from the first operating point for every node of
@@ -257,11 +257,11 @@ Gmin stepping after every tuning point
 
    At ff_cold with mismatch the coverage, stability and bandwidth decks still
    fall into gmin stepping at most points (67 to 94 steppings in nine of the
-   ten coverage samples of the CI run of 2026-12-20, commit 82f5499, at 350
-   to 440 s a sample against about 66 s elsewhere), although the same decks
+   ten coverage samples of the CI run of 2026-12-20, commit 8dc98a6, at 330
+   to 410 s a sample against about 66 s elsewhere), although the same decks
    converge directly at ff_cold without mismatch. A guess for every node
-   from a converged solution did not help there. Two solutions of one point, one reached by gmin stepping
-   and one by ngspice's transient operating point, differed by 47 mV at the
+   from a converged solution did not help there. Two solutions of one
+   point, one reached by gmin stepping and one by ngspice's transient operating point, differed by 47 mV at the
    sources and tail of every muted unit's pair, by 4.5 mV at its
    cancellation tail and by 11 mV at its return sources, and by less than
    0.3 mV anywhere else. At -20 C with fast devices these nodes of a muted
@@ -307,7 +307,7 @@ Noise stretch row
         - Also bootstrapped lattice shunts, switched units with a replica,
           feedback at 3.2 kOhm
         - 16.7 nV/rtHz at tt, 20.6 at ss_hot
-        - CI runs in a clean clone, the last on 2026-12-20 (commit 82f5499),
+        - CI runs in a clean clone, the last on 2026-12-20 (commit 8dc98a6),
           states 1000, 1010, 0010 and 1110
 
    During the first design a unit with less degeneration lowered the noise

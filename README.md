@@ -31,7 +31,7 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the `signoff run` of signoff/rotator.toml that
-`.ci/run` made on 2026-12-20 in a clean clone (commit 82f5499) with an empty
+`.ci/run` made on 2026-12-20 in a clean clone (commit 8dc98a6) with an empty
 HOME. In every bench that holds the OTA, the OTA was simulated from the
 netlist extracted from its drawn layout (capacitance only), and every other
 block from its schematic. The lattice and start-up benches hold no OTA, so
@@ -41,8 +41,10 @@ the kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row
 was met at every corner and sample. Of the two stretch rows, which gate
 nothing, HD3 was met in every case and noise was missed (signoff/pending
 lists it). The typical column is the range over the typical-corner samples,
-or the one typical run where a row has no samples. That CI run took 2619 s
-of wall time on 8 cores, against the 30-minute aim (see below).
+or the one typical run where a row has no samples. That CI run took 1964 s
+of wall time on 8 cores with nothing else running, against the 30-minute aim
+(see below). An earlier clean-clone run on commit 82f5499, before the docs
+were brought up to date, gave the same figures.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -86,10 +88,10 @@ the wrong pin fails model_phase (9.7 deg when the model bench was run by hand
 on a patched copy), and a synchroniser without its asynchronous clear fails
 logic_bench.
 
-The CI run took 2619 s, over the 30-minute aim. Every operating point of
+The CI run took 1964 s, over the 30-minute aim. Every operating point of
 every bench converged by Newton at tt, but at ff_cold with mismatch the
-coverage samples fell into gmin stepping at most points and took 350 to
-440 s each against about 66 s elsewhere, and the wake bench stepped in some
+coverage samples fell into gmin stepping at most points and took 330 to
+410 s each against about 66 s elsewhere, and the wake bench stepped in some
 samples at the other corners. doc/failures.rst (Gmin stepping after every
 tuning point) gives the cause, the floating nodes of a muted unit, and the
 circuit change that it needs.

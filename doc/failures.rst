@@ -261,8 +261,9 @@ Gmin stepping after every tuning point
    to 410 s a sample against about 66 s elsewhere), although the same decks
    converge directly at ff_cold without mismatch. A guess for every node
    from a converged solution did not help there. Two solutions of one
-   point, one reached by gmin stepping and one by ngspice's transient operating point, differed by 47 mV at the
-   sources and tail of every muted unit's pair, by 4.5 mV at its
+   point, one reached by gmin stepping and one by ngspice's transient
+   operating point, differed by 47 mV at the sources and tail of every
+   muted unit's pair, by 4.5 mV at its
    cancellation tail and by 11 mV at its return sources, and by less than
    0.3 mV anywhere else. At -20 C with fast devices these nodes of a muted
    unit are held only by subthreshold leakage, so Newton cannot settle them.

@@ -10,3 +10,8 @@
 * VDD at ff_hot), so the decks take it from their first operating point, which is in power-down
 .param guess_stage={0.5*vdd}
 .nodeset v(xchip.xcore.xota.stagep)={guess_stage} v(xchip.xcore.xota.stagen)={guess_stage}
+
+* power-down levels
+* the summing-node loop's clamps hold the summing nodes, and through rf the outputs, at vss and
+* preturn at vdd in power-down. from 0 V Newton took about 300 iterations to reach preturn there
+.nodeset v(xchip.xcore.sump)=0 v(xchip.xcore.sumn)=0 v(outp)=0 v(outn)=0 v(xchip.xcore.preturn)={vdd}

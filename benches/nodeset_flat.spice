@@ -46,3 +46,21 @@
 .nodeset v(xfrontend.q2on)={code3*(1-code1)*vdd} v(xfrontend.xdecoder.q2on_b)={(1-code3*(1-code1))*vdd}
 .nodeset v(xfrontend.ipol)={code2*vdd} v(xfrontend.xdecoder.ipol_b)={(1-code2)*vdd}
 .nodeset v(xfrontend.qpol)={code4*vdd} v(xfrontend.xdecoder.qpol_b)={(1-code4)*vdd}
+
+* unit controls
+* each unit's own complements of on and pol start at 0 V without a guess, so a pair's commutator
+* begins open, and at ff_cold with mismatch Newton then failed at most points after an alter
+.nodeset v(xfrontend.xgmi.xunit1.on_b)={(1-code1)*vdd} v(xfrontend.xgmi.xunit1.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmi.xunit2.on_b)={(1-code1)*vdd} v(xfrontend.xgmi.xunit2.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmi.xunit3.on_b)={(1-code1)*vdd} v(xfrontend.xgmi.xunit3.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmi.xunit4.on_b)={(1-code1)*vdd} v(xfrontend.xgmi.xunit4.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmi.xunit5.on_b)={(1-code1)*vdd} v(xfrontend.xgmi.xunit5.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmi.xunit6.on_b)={(1-code1*(1-code3))*vdd} v(xfrontend.xgmi.xunit6.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmi.xunit7.on_b)={(1-code1*(1-code3))*vdd} v(xfrontend.xgmi.xunit7.pol_b)={(1-code2)*vdd}
+.nodeset v(xfrontend.xgmq.xunit1.on_b)={(1-code3)*vdd} v(xfrontend.xgmq.xunit1.pol_b)={(1-code4)*vdd}
+.nodeset v(xfrontend.xgmq.xunit2.on_b)={(1-code3)*vdd} v(xfrontend.xgmq.xunit2.pol_b)={(1-code4)*vdd}
+.nodeset v(xfrontend.xgmq.xunit3.on_b)={(1-code3)*vdd} v(xfrontend.xgmq.xunit3.pol_b)={(1-code4)*vdd}
+.nodeset v(xfrontend.xgmq.xunit4.on_b)={(1-code3)*vdd} v(xfrontend.xgmq.xunit4.pol_b)={(1-code4)*vdd}
+.nodeset v(xfrontend.xgmq.xunit5.on_b)={(1-code3)*vdd} v(xfrontend.xgmq.xunit5.pol_b)={(1-code4)*vdd}
+.nodeset v(xfrontend.xgmq.xunit6.on_b)={(1-code3*(1-code1))*vdd} v(xfrontend.xgmq.xunit6.pol_b)={(1-code4)*vdd}
+.nodeset v(xfrontend.xgmq.xunit7.on_b)={(1-code3*(1-code1))*vdd} v(xfrontend.xgmq.xunit7.pol_b)={(1-code4)*vdd}

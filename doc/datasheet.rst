@@ -880,7 +880,8 @@ The OTA with its output common-mode loop is the drawn cell. layout/ota.tcl
 places every device from the kit's Magic device generators and wires it by
 coordinates, and ``make layout`` runs it in Magic in batch to write
 build/gds/ota.gds, which is never committed. The summing-node loop, its
-preset and its power-down clamp stay in the schematic cell sumloop.
+preset and its power-down clamps (preturn to vdd, the summing nodes to vss)
+stay in the schematic cell sumloop.
 
 .. figure:: plots/ota_layout.png
 
@@ -912,6 +913,9 @@ tracks. The MIM plates are joined on metal4.
      - Mirrored about the cell's axis, each bottom-plate strip facing it
    * - Tails, second stages, sense resistors
      - Split in halves or mirrored about the axis
+   * - Power-down holds of the first stage (xstageoffp, xstageoffn)
+     - One W=2 PMOS at each end of the PMOS row, drains on free tracks to the
+       stage trunks
    * - Dummies
      - Gate, drain and source on their rail, so LVS drops them
 
@@ -942,7 +946,7 @@ and outn on metal3, and the others on metal2.
      - Shorts the outputs and the first stage while high
    * - pd
      - input
-     - Power-down, pulls cmdrive to vdd
+     - Power-down, pulls cmdrive and the first stage to vdd
    * - cmdrive, cmgate
      - output, input
      - Output common-mode loop, joined by the level above

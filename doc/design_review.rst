@@ -306,12 +306,19 @@ misses its figure.
        sources at the summing nodes' level at ss_cold, and at ff_hot a
        subthreshold balance against the open tail switch holds them 51 mV
        below the gates), so the unit was not changed. Coverage at ss_cold
-       then took 104 s instead of 584 s. With mismatch at ff_cold the muted
-       units' pair sources, cancellation tails and return sources float on
-       leakage and coverage still steps at most points, which is not fixed,
-       and CI took 1964 s against the 30-minute aim.
-     - coverage logs at tt and ss_cold free of gmin stepping after the first
-       operating point; CI's printed wall time
+       then took 104 s instead of 584 s. With mismatch at ff_cold coverage,
+       stability and bandwidth still stepped, because each unit's own on_b
+       and pol_b started at 0 V; the benches now guess them from the state,
+       and the unit is still unchanged. In power-down the summing nodes,
+       the outputs, the units' drains and the OTA's first stage had no DC
+       path, and wake stepped in some samples at ss_cold: two NMOS in the
+       summing-node loop clamp the summing nodes to VSS on PD, two PMOS in
+       the drawn OTA hold its first stage at VDD, and the whole-rotator
+       decks guess those levels. The follower's outputs, cm and the units'
+       tails still float in power-down, and rotate steps at ff_cold.
+     - coverage, stability, bandwidth and wake logs at tt and ss_cold free of
+       gmin stepping after the first operating point; CI's printed wall
+       time
    * - 30
      - In mute the summing-node loop steers only the replica's return, so a
        loop offset beyond about 9 mV would run preturn to VDD and rail the

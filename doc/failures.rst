@@ -245,34 +245,70 @@ Gmin stepping after every tuning point
    asserted clear for its transient's operating point, which needs more than
    Newton's default 100 iterations, so that deck allows 200.
 
-   Several cases are left. Without mismatch the rotate deck's power-down
-   operating points still step at ff_cold, and the wake deck's transient
-   operating point does at ff_hot. In the CI run of 2026-12-20 (commit
-   8dc98a6) rotate also stepped at ss_hot, and wake in four or five of its
-   mismatch samples at every corner but tt. In power-down the OTA's outputs and internal nodes sit where
-   leakage puts them (the outputs at 1.98 V at ff_hot and 0.08 V at
-   ff_cold), and a guess from the first operating point for every node of
-   the channel did not make ff_cold converge either. A power-down level for
-   those nodes belongs in the drawn OTA and has not been drawn.
+   Two causes were left after that. In the CI run of 2026-12-20 (commit
+   8dc98a6) the coverage, stability and bandwidth decks still fell into gmin
+   stepping at ff_cold with mismatch (67 to 94 steppings in nine of the ten
+   coverage samples, at 330 to 410 s a sample against about 66 s
+   elsewhere), wake stepped in four or five of its mismatch samples at every
+   corner but tt, ss_cold included, and rotate stepped at ss_hot and
+   ff_cold. Both causes were found on 2026-12-21 on trimmed copies of those
+   run folders (the first operating point and one more after an ``alter``),
+   by guessing every node from a converged solution and then leaving out,
+   or keeping, one group of guesses at a time.
 
-   At ff_cold with mismatch the coverage, stability and bandwidth decks still
-   fall into gmin stepping at most points (67 to 94 steppings in nine of the
-   ten coverage samples of the CI run of 2026-12-20, commit 8dc98a6, at 330
-   to 410 s a sample against about 66 s elsewhere), although the same decks
-   converge directly at ff_cold without mismatch. A guess for every node
-   from a converged solution did not help there. Two solutions of one
-   point, one reached by gmin stepping and one by ngspice's transient
-   operating point, differed by 47 mV at the sources and tail of every
-   muted unit's pair, by 4.5 mV at its
-   cancellation tail and by 11 mV at its return sources, and by less than
-   0.3 mV anywhere else. At -20 C with fast devices these nodes of a muted
-   unit are held only by subthreshold leakage, so Newton cannot settle them.
-   A PMOS that holds the tail and the cancellation tail on cm while muted
-   removed the first two differences but not the stepping, because the
-   return sources then still float. Holding them needs the muted unit's
-   return sources switched off at their gates rather than at their common
-   source, which changes the unit and was not done here. It is the largest
-   single cost of a CI run.
+   At ff_cold with mismatch the missing guesses were each unit's own
+   complements of on and pol (on_b and pol_b), inverter outputs that
+   started at 0 V, so every commutator began open. With every other node
+   guessed, leaving out those 28 guesses alone brought the stepping back,
+   and adding them alone to the coverage deck made its trimmed copy (two
+   states at three VT points, ff_cold sample 1) converge directly at every
+   point, with the same figures to the digits printed, in 8 s instead of
+   40 s. benches/nodeset.spice and benches/nodeset_flat.spice now guess them
+   from the state. The earlier reading of this case, that the floating
+   nodes of a muted unit were the cause, was wrong: holding the pair's tail
+   and the cancellation tail on cm and the return sources' common source on
+   preturn while muted (tried on a copy) made a gmin-stepped and a
+   transient-op solution agree within 0.6 mV, but the deck still stepped.
+   The unit is unchanged.
+
+   In power-down the summing nodes, the outputs, every unit's drains, the
+   OTA's first stage and its common-mode sources had no DC path: every
+   device on them is off. At ff_cold (wake, sample 1) the solution reached
+   by gmin stepping had them at 0.087 V and the one reached by ngspice's
+   transient operating point at 1.98 V. Two circuit changes give them one.
+   Two minimum NMOS in the summing-node loop's schematic leaf clamp the
+   summing nodes to VSS while PD is high; the outputs follow through Rf,
+   and every unit's drains through its commutator. Clamping them to VDD was
+   tried first and left the drains floating, because an NMOS commutator
+   does not pass VDD. Two 2 um PMOS in the drawn OTA hold its first-stage
+   outputs at VDD on pdbar, so both output drivers stay off; they sit at
+   the ends of the PMOS row and join the stage trunks on free tracks. On a
+   copy of the wake deck at ff_cold, either change alone still stepped; with
+   both, the fourteen operating points of the mid-VT search converged
+   directly, and only the transient's, which fights the asserted clear,
+   still stepped. After that, the two solutions at ss_cold
+   (wake, sample 2) agreed within 1 mV, but from 0 V Newton needed about
+   300 iterations to bring preturn to VDD, and the deck allows 200. The
+   decks of the whole rotator now also guess the power-down levels that the
+   circuit sets (summing nodes and outputs at VSS, preturn at VDD,
+   benches/nodeset_chip.spice), and Newton then took about 55 iterations.
+
+   Runs of 2026-12-21: coverage at ff_cold, samples 1 and 2, ran in 75 and
+   82 s with no gmin stepping after the first operating point, and with the
+   same spread as before (3.1656 dB at sample 1). Wake at ss_cold, five
+   samples, had no gmin stepping after its first operating point (14 and
+   15 steppings in two samples before), with READY at 0.681 to 0.731 us
+   and the wake phase at 0.109 to 0.153 deg (0.116 to 0.129 deg before).
+   The PD current at ff_hot rose from 0.895 to 0.975 uA at worst (five
+   samples, limit 2 uA), the leakage of the output drivers, which now have
+   VDD across them. The OTA alone gives 83.3, 95.1 and 72.0 deg at tt,
+   ss_cold and ff_hot (83.4, 95.2 and 72.1 before), and its cell passes DRC
+   and LVS in signoff/ota.toml. Rotate at ff_cold without mismatch still
+   steps at every operating point after its first: in power-down the
+   follower's outputs, and through the quadrature network cm and the muted
+   gates, sit at a level that leakage sets (0.48 V), as do the units' tails.
+   It costs run time at ff_cold and ss_hot, where the benches still give
+   their figures; power-down levels for those nodes are not set yet.
 
    The KLU solver runs the coverage, stability, bandwidth, hd3, startup, pd,
    power and vtstep decks, where it gave the same figures in about a third

@@ -217,11 +217,13 @@ set load {pfet_01v8_lvt 10 0.5 1}
 set right [rightward -4.49 $base(pmos) 0.5 \
     [list "loaddummy1 $load" "loadpa $load" "loadna $load" "loadnb $load" "loadpb $load" "loaddummy2 $load"]]
 leftward -5.49 $base(pmos) 1.0 [list "drivep pfet_01v8 96 0.25 8 $short" {rstbarp pfet_01v8 2 0.5 1} \
-    {pdbarp pfet_01v8 1 0.5 1} {cmoff pfet_01v8 1 0.15 1} {cmdiode pfet_01v8_lvt 8 0.5 1}]
+    {pdbarp pfet_01v8 1 0.5 1} {cmoff pfet_01v8 1 0.15 1} {cmdiode pfet_01v8_lvt 8 0.5 1} \
+    {stageoffp pfet_01v8 2 0.15 1}]
 rightward [expr {$right + 0.5}] $base(pmos) 1.0 [list "driven pfet_01v8 96 0.25 8 $short" \
     {cmreturn pfet_01v8_lvt 8 0.5 1} {sinksource pfet_01v8 48 1 4} {resetoutp pfet_01v8_lvt 20 0.35 4} \
-    {resetstagep pfet_01v8_lvt 4 0.35 1}]
-foreach name {drivep rstbarp pdbarp cmoff cmdiode loadpa loadna loadnb loadpb driven cmreturn sinksource} {
+    {resetstagep pfet_01v8_lvt 4 0.35 1} {stageoffn pfet_01v8 2 0.15 1}]
+foreach name {drivep rstbarp pdbarp cmoff cmdiode stageoffp loadpa loadna loadnb loadpb driven cmreturn sinksource \
+    stageoffn} {
     drop $name 1 $rail(pmos)
 }
 dummy loaddummy1 $rail(pmos)
@@ -281,11 +283,11 @@ trunk $column(nbias) [gate tailuppera [gatetrack input 2]] [gate taillowera [gat
 trunk $column(stagep) [tap loadpa 0 [track pmos 4]] [tap loadpb 0 [track pmos 4]] \
     [tap resetstagep 0 [track pmos 4]] [gate drivep [gatetrack pmos 4]] \
     [tap inputpa 0 [track input 3]] [tap inputpb 0 [track input 3]] [tap keepp 0 [track stage 1]] \
-    [tap resetstagen 0 [track common 5]]
+    [tap resetstagen 0 [track common 5]] [tap stageoffp 0 [track pmos 1]]
 trunk $column(stagen) [tap loadna 0 [track pmos 5]] [tap loadnb 0 [track pmos 5]] \
     [tap resetstagep 1 [track pmos 5]] [gate driven [gatetrack pmos 6]] \
     [tap inputna 0 [track input 4]] [tap inputnb 0 [track input 4]] [tap keepn 0 [track stage 1]] \
-    [tap resetstagen 1 [track common 1]]
+    [tap resetstagen 1 [track common 1]] [tap stageoffn 0 [track pmos 2]]
 bus [gate loadpa [gatetrack pmos 5]] [gate loadna [gatetrack pmos 5]] \
     [gate loadnb [gatetrack pmos 5]] [gate loadpb [gatetrack pmos 5]]
 
@@ -320,6 +322,7 @@ foreach {name row k} {pdbarn common 0 pdbarp pmos 0} {
     set drain [tap $name 0 [track $row $k]]
     trunk [lindex $drain 1] $drain [gate cmoff [gatetrack pmos 2]]
 }
+bus [gate cmoff [gatetrack pmos 2]] [gate stageoffp [gatetrack pmos 2]] [gate stageoffn [gatetrack pmos 2]]
 foreach {name row k} {rstbarn common 0 rstbarp pmos 1} {
     set drain [tap $name 0 [track $row $k]]
     trunk [lindex $drain 1] $drain [gate resetoutp [gatetrack pmos 3]] [gate resetstagep [gatetrack pmos 3]]

@@ -65,6 +65,9 @@ xcmreturn cmreturn cmreturn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.3
 
 * power-down clamp
 xcmoff cmdrive pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first stage held at vdd, so both drivers stay off and the stage has a dc path
+xstageoffp stagep pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstageoffn stagen pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset switches
 xresetoutn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

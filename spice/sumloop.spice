@@ -42,4 +42,10 @@ xpreturnoff preturn pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 * with nbias at vss the tail and both pairs' sources had no dc path in power-down, which sent
 * every operating point there into gmin stepping. held at vdd, both pairs stay off
 xsumtailoff sumtail pdbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* power-down level of the summing nodes
+* every device on the summing nodes and the outputs is off in power-down, so at cold corners they sat
+* at a level that leakage set (0.09 V or vdd). held at vss, the outputs follow through rf, and the
+* commutators pass the level to every unit's drains, which an nfet could not do from vdd
+xsumpoff sump pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsumnoff sumn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

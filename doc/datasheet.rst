@@ -739,25 +739,25 @@ Curves
 .. figure:: plots/phase_vs_vt.png
 
    Output phase at 5 MHz of the eight states against VT, typical corner
-   (coverage bench, OTA extracted, ``make plots`` on 2026-12-20). Drawn by
+   (coverage bench, OTA extracted, ``make plots`` on 2026-12-21). Drawn by
    scripts/plots.py.
 
 .. figure:: plots/gain_vs_vt.png
 
    Gain at 5 MHz from the echo source to the output of the eight states
    against VT, typical corner (coverage bench, OTA extracted, ``make plots``
-   on 2026-12-20). Drawn by scripts/plots.py.
+   on 2026-12-21). Drawn by scripts/plots.py.
 
 .. figure:: plots/transimpedance.png
 
    Closed-loop transimpedance from the summing nodes to the output in states
    1000, 1010 and mute, typical corner (bandwidth bench, OTA extracted,
-   ``make plots`` on 2026-12-20). Drawn by scripts/plots.py.
+   ``make plots`` on 2026-12-21). Drawn by scripts/plots.py.
 
 .. figure:: plots/wake.png
 
    Output and echo source from power-down release, state 1010 at mid VT,
-   typical corner (wake bench, OTA extracted, ``make plots`` on 2026-12-20).
+   typical corner (wake bench, OTA extracted, ``make plots`` on 2026-12-21).
    Drawn by scripts/plots.py.
 
 Design

@@ -65,3 +65,8 @@
 .nodeset v(xcore.xfrontend.xgmq.xunit5.on_b)={(1-code3)*vdd} v(xcore.xfrontend.xgmq.xunit5.pol_b)={(1-code4)*vdd}
 .nodeset v(xcore.xfrontend.xgmq.xunit6.on_b)={(1-code3*(1-code1))*vdd} v(xcore.xfrontend.xgmq.xunit6.pol_b)={(1-code4)*vdd}
 .nodeset v(xcore.xfrontend.xgmq.xunit7.on_b)={(1-code3*(1-code1))*vdd} v(xcore.xfrontend.xgmq.xunit7.pol_b)={(1-code4)*vdd}
+
+* power-down and reset complements
+* the ota's and the summing-node loop's own inverter outputs start at 0 V without a guess, which
+* turns the power-down holds on for Newton's first steps
+.nodeset v(xcore.xota.pdbar)={vdd} v(xcore.xota.rstbar)={vdd} v(xcore.xsumloop.pdbar)={vdd}

@@ -292,6 +292,13 @@ Gmin stepping after every tuning point
    decks of the whole rotator now also guess the power-down levels that the
    circuit sets (summing nodes and outputs at VSS, preturn at VDD,
    benches/nodeset_chip.spice), and Newton then took about 55 iterations.
+   In the CI run that followed (commit e8eb741), the stability and
+   bandwidth decks stepped at tt in sample 4 (20 and 3 steppings): the
+   OTA's and the summing-node loop's own pdbar, and the OTA's rstbar,
+   started at 0 V, which turned the new holds on for Newton's first steps.
+   With those three guessed at VDD (benches/nodeset.spice and
+   benches/nodeset_flat.spice), a trimmed copy of that stability run
+   converged directly in 32 iterations.
 
    Runs of 2026-12-21: coverage at ff_cold, samples 1 and 2, ran in 75 and
    82 s with no gmin stepping after the first operating point, and with the

@@ -3,6 +3,7 @@
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ STATES = 8
 
 # shares of the lattice's phase range from VT = 0, mid VT first, and the names of their figures
 SHARES = {0.5: "", 0.25: "_quarter", 0.75: "_three_quarter"}
+SHARE_LOOP = "foreach share 0.5 0.25 0.75"
 
 # VT step of benches/model_vt_step_tb.sv, and the phase band that counts as settled
 STEP_TIME_S = 2.00025e-6
@@ -43,6 +45,20 @@ def channel(log):
     if len(rows) != STATES * len(SHARES):
         raise MeasureError(f"{log}: {len(rows)} state lines where {STATES * len(SHARES)} were expected")
     return found
+
+
+def channel_runs(folder, header, netlist):
+    """The channel's AC run, one ngspice run for each share side by side, their logs joined in share order."""
+    def one(item):
+        share, suffix = item
+        return params.simulate("channel", folder, header, netlist, run=f"channel{suffix or '_mid'}",
+                               lines={SHARE_LOOP: f"foreach share {share}"})
+
+    with ThreadPoolExecutor(len(SHARES)) as pool:
+        logs = list(pool.map(one, SHARES.items()))
+    joined = folder / "channel.log"
+    joined.write_text("".join(log.read_text(errors="replace") for log in logs))
+    return joined
 
 
 def model_states(table):
@@ -118,7 +134,7 @@ def measure(folder):
     values, table = params.parameters(folder, header, netlist)
     params.write(parameter_file, values, table, params.corner_name())
 
-    transistors = channel(params.simulate("channel", folder, header, netlist))
+    transistors = channel(channel_runs(folder, header, netlist))
     compile_model(folder)
     lines = ["share vt state channel_deg model_deg channel_db model_db"]
     figures = {}

@@ -199,8 +199,11 @@ def reference(log):
     return {"ref_ok_delay_s": delay}
 
 
-def simulate(name, folder, header, netlist, values=None, run=None):
-    """Runs one deck of model/decks with the corner's header and cells, and returns its log's path."""
+def simulate(name, folder, header, netlist, values=None, run=None, lines=None):
+    """Runs one deck of model/decks with the corner's header and cells, and returns its log's path.
+
+    values sets .param lines, and lines replaces whole lines of the deck, each found exactly once.
+    """
     run = run or name
     text = (DECKS / f"{name}.sp").read_text()
     title, body = text.split("\n", 1)
@@ -208,6 +211,10 @@ def simulate(name, folder, header, netlist, values=None, run=None):
         body, count = re.subn(rf"^\.param {key}=\S+", f".param {key}={value:.9g}", body, flags=re.M)
         if count != 1:
             raise MeasureError(f"{name}.sp has no .param {key}")
+    for old, new in (lines or {}).items():
+        body, count = re.subn(rf"^{re.escape(old)}$", new, body, flags=re.M)
+        if count != 1:
+            raise MeasureError(f"{name}.sp has {count} lines '{old}'")
     body = re.sub(r"^\.include (\S+)", lambda match: f".include \"{(DECKS / match.group(1)).resolve()}\"", body, flags=re.M)
     deck = folder / f"{run}.sp"
     deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")

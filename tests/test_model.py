@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "model"))
 
 import params  # noqa: E402
-from model import STEP_TIME_S, channel, model_states, settle_time, worst_error, worst_gain_error  # noqa: E402
+from model import STEP_TIME_S, channel, channel_runs, model_states, settle_time, worst_error, worst_gain_error  # noqa: E402
 
 FREQUENCY = 5e6
 CODES = ["1000", "1010", "0010", "1110", "1100", "1111", "0011", "1011"]
@@ -607,6 +607,35 @@ def test_simulate_fails_on_an_error_in_either_stream(tmp_path, monkeypatch):
     run.mkdir()
     with pytest.raises(MeasureError):
         params.simulate("quadrature", run, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+# prints the share of the deck's loop as its tuning, and each state's phase 45 degrees apart
+FAKE_CHANNEL = """#!/bin/sh
+share=$(sed -n 's/^foreach share //p' "$2")
+echo "tuning $share 1.$(echo $share | tr -d .)"
+for k in 0 1 2 3 4 5 6 7; do echo "state $share $k $((45 * k)) 10"; done
+"""
+
+
+def test_channel_runs_one_share_each(tmp_path, monkeypatch):
+    tools = fake_ngspice(tmp_path, FAKE_CHANNEL)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    found = channel(channel_runs(run, tmp_path / "header.spice", tmp_path / "cells.spice"))
+    assert list(found) == [0.5, 0.25, 0.75]
+    assert [found[share][0] for share in found] == [1.05, 1.025, 1.075]
+    assert found[0.25][1][3] == (135, 10)
+    assert "foreach share 0.75\n" in (run / "channel_three_quarter.sp").read_text()
+    assert "0.5 0.25" not in (run / "channel_quarter.sp").read_text()
+
+
+def test_simulate_refuses_a_line_it_cannot_find(tmp_path, monkeypatch):
+    tools = fake_ngspice(tmp_path, FAKE_CHANNEL)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(MeasureError):
+        params.simulate("channel", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                        lines={"foreach share 0.5 0.75": "foreach share 0.5"})
 
 
 def test_note_inside_an_echoed_line_is_refused(tmp_path):

@@ -51,6 +51,10 @@ let guess = v(xfrontend.xgmi.xunit1.left_drain)
 set guess_drain = "$&guess"
 let guess = v(xota.stagep)
 set guess_stage = "$&guess"
+let guess = v(xota.cmsource)
+set guess_cmsource = "$&guess"
+let guess = v(xota.cmreturn)
+set guess_cmreturn = "$&guess"
 let guess = v(xfrontend.xgmi.replica_drain)
 set guess_replica = "$&guess"
 alterparam guess_nbias = $guess_nbias
@@ -59,6 +63,8 @@ alterparam guess_sum = $guess_sum
 alterparam guess_out = $guess_out
 alterparam guess_drain = $guess_drain
 alterparam guess_stage = $guess_stage
+alterparam guess_cmsource = $guess_cmsource
+alterparam guess_cmreturn = $guess_cmreturn
 alterparam guess_replica = $guess_replica
 
 * axis 1000, diagonal 1010, mute 0000

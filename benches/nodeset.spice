@@ -70,3 +70,9 @@
 * the ota's and the summing-node loop's own inverter outputs start at 0 V without a guess, which
 * turns the power-down holds on for Newton's first steps
 .nodeset v(xcore.xota.pdbar)={vdd} v(xcore.xota.rstbar)={vdd} v(xcore.xsumloop.pdbar)={vdd}
+
+* ota common-mode amplifier
+* its pair's sources and its reference diode are set by the balance of the output common-mode loop,
+* and without a guess stability at ss_cold (sample 1) fell into gmin stepping at every point
+.param guess_cmsource={0.2*vdd} guess_cmreturn={0.5*vdd}
+.nodeset v(xcore.xota.cmsource)={guess_cmsource} v(xcore.xota.cmrefsource)={guess_cmsource} v(xcore.xota.cmreturn)={guess_cmreturn}

@@ -298,7 +298,16 @@ Gmin stepping after every tuning point
    started at 0 V, which turned the new holds on for Newton's first steps.
    With those three guessed at VDD (benches/nodeset.spice and
    benches/nodeset_flat.spice), a trimmed copy of that stability run
-   converged directly in 32 iterations.
+   converged directly in 32 iterations. The next CI run (commit cbbda10)
+   then had stability and bandwidth stepping at ss_cold in sample 1 (20
+   and 4 steppings). The same bisection left the OTA's output common-mode
+   amplifier: its pair's sources (cmsource, cmrefsource) and its reference
+   diode (cmreturn), set by the balance of the output common-mode loop, had
+   no guess. The decks that set guesses now take them from their first
+   operating point, and stability and bandwidth at ss_cold and tt (five
+   samples each, runs of 2026-12-21) then stepped only at their first
+   operating point, with the same margins and bandwidths to the digits
+   printed.
 
    Runs of 2026-12-21: coverage at ff_cold, samples 1 and 2, ran in 75 and
    82 s with no gmin stepping after the first operating point, and with the

@@ -223,8 +223,8 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-20 in a clean clone (commit 8dc98a6), after the revision for
-linearity and noise. That run ended SIGNOFF PASS. Of the two stretch rows,
+made on 2026-12-21 in a clean clone (commit 0374f1b), after the revision for
+linearity and noise and the power-down holds. That run ended SIGNOFF PASS. Of the two stretch rows,
 which gate nothing, HD3 was met and noise was missed. The source column says whether
 the row's bench held the OTA extracted from its layout, with every other block
 from its schematic, or held schematic blocks only. Typical is the range over the
@@ -267,26 +267,26 @@ samples. Worst is over the five corners and their samples.
      - schematic
    * - Closed-loop -3 dB bandwidth
      - 30 MHz min
-     - 53.2 to 54.2 MHz
-     - 37.5 MHz
+     - 52.8 to 54.0 MHz
+     - 37.6 MHz
      - ss_hot
      - OTA extracted
    * - Differential loop phase margin
      - 60 deg min
-     - 74.5 to 78.0 deg
-     - 73.3 deg
-     - ff_cold
+     - 75.0 to 77.8 deg
+     - 74.7 deg
+     - ff_hot
      - OTA extracted
    * - Output common-mode loop phase margin
      - 55 deg min
-     - 76.3 to 77.2 deg
+     - 76.5 to 77.0 deg
      - 75.1 deg
      - ff_cold
      - OTA extracted
    * - Summing-node common-mode loop phase margin
      - 55 deg min
-     - 87.6 to 87.8 deg
-     - 87.0 deg
+     - 87.6 to 87.9 deg
+     - 87.1 deg
      - ff_cold
      - OTA extracted
    * - Reference settling after PD release, a 10 us ramp and a dip to 0.9 V
@@ -303,8 +303,8 @@ samples. Worst is over the five corners and their samples.
      - OTA extracted
    * - Phase 1 us after PD release against its final value, mid VT
      - 2 deg max
-     - 0.11 to 0.13 deg
-     - 0.23 deg
+     - 0.10 to 0.11 deg
+     - 0.35 deg
      - ss_hot
      - OTA extracted
    * - Active power with the echo applied, state 1010
@@ -316,7 +316,7 @@ samples. Worst is over the five corners and their samples.
    * - Supply current with PD high and CLK running
      - 2 uA max
      -
-     - 0.90 uA
+     - 0.98 uA
      - ff_hot
      - OTA extracted
    * - Input-referred noise at 5 MHz, estimated from .noise (stretch)
@@ -636,12 +636,12 @@ pbias units). In the CI run above it ended SIGNOFF PASS.
      - ff_hot
    * - Differential loop phase margin
      - 60 deg min
-     - 83.4 deg
-     - 95.2 deg
-     - 72.1 deg
+     - 83.3 deg
+     - 95.1 deg
+     - 72.0 deg
    * - Crossover
      -
-     - 102.1 MHz
+     - 102.0 MHz
      - 125.4 MHz
      - 89.1 MHz
    * - Loop gain at 1 kHz
@@ -663,11 +663,8 @@ Crossed corners
 Each short bench was run once without mismatch at fourteen corners that lie
 within the specification's ranges and that the locked set leaves out
 (benches/crossed.toml), with the OTA extracted, by ``make -j6 crossings`` on
-2026-12-20 (61 core-minutes, 14 minutes of wall time). These runs came after
-the Newton guesses of the revision and before the summing-node loop's
-power-down device was added, which changes nothing while the channel runs
-(the PD current at ff_hot read 0.865 uA with and without it). Every row was
-met at every crossing, and no block stopped working. The rotate bench ran at
+2026-12-21 (14 minutes of wall time), on the design of the CI run above. Every
+row was met at every crossing, and no block stopped working. The rotate bench ran at
 the two crossings with the largest sector error estimated from the coverage
 points. The last column is the worst of the CI run above, with mismatch, at
 the locked corners.
@@ -690,11 +687,11 @@ the locked corners.
    * - Bandwidth
      - 37.9 MHz
      - ff, 1.98 V, 85 C, high passives
-     - 37.5 MHz (ss_hot)
+     - 37.6 MHz (ss_hot)
    * - Differential margin
-     - 69.3 deg
+     - 69.2 deg
      - ss, 1.62 V, 85 C, low passives
-     - 73.3 deg (ff_cold)
+     - 74.7 deg (ff_hot)
    * - Output common-mode margin
      - 71.2 deg
      - ss, 1.62 V, -20 C, low passives
@@ -702,7 +699,7 @@ the locked corners.
    * - Summing-node common-mode margin
      - 87.2 deg
      - fs, 1.98 V, -20 C
-     - 87.0 deg (ff_cold)
+     - 87.1 deg (ff_cold)
    * - Reference settling
      - 0.141 us
      - fs, 1.62 V, -20 C
@@ -712,13 +709,13 @@ the locked corners.
      - fs, 1.62 V, -20 C
      - 0.731 us (ss_cold)
    * - Wake phase
-     - 0.28 deg
-     - ff, 1.62 V, 85 C
-     - 0.23 deg (ss_hot)
+     - 0.30 deg
+     - fs, 1.62 V, 85 C
+     - 0.35 deg (ss_hot)
    * - PD current
-     - 0.87 uA
+     - 0.95 uA
      - ff, 1.98 V, 85 C, high passives
-     - 0.90 uA (ff_hot)
+     - 0.98 uA (ff_hot)
    * - Sector error
      - 8.7 deg
      - ss, 1.62 V, -20 C, low passives
@@ -728,10 +725,9 @@ The phase gap was 0 at every crossing. The lattice range is smallest where slow
 devices at 1.62 V and 85 C give the shunts the least overdrive while low
 resistors shorten the arms, and the margins are smallest where low Miller and
 feedback passives raise the crossover while slow devices keep the second pole
-low. In these runs the rotate and wake decks still used the KLU solver and
-fell into gmin stepping at their power-down operating points at most
-crossings, and the stability deck stepped at three crossings (ff_hot_rc_high,
-fs_cold_1v98 and sf_hot_1v62).
+low. In these runs only the rotate deck at ff_hot_rc_high and the wake deck
+at ff_hot_rc_high and sf_hot_1v62 fell into gmin stepping after their first
+operating point, at their power-down operating points.
 
 Curves
 ------
@@ -955,9 +951,9 @@ and outn on metal3, and the others on metal2.
      - vss is the substrate
 
 In the CI run above, signoff/ota.toml found no error in the kit's KLayout DRC
-deck or in Magic's full rules, LVS matched 38 devices and 13 ports after
-parallel pieces were merged and shorted dummies dropped, and the extraction
-gave 717 fF of wiring capacitance. Antenna and density rules were not run.
+deck or in Magic's full rules, LVS matched uniquely (53 devices on each side
+as netgen counts them), and the extraction gave 727 fF of wiring
+capacitance. Antenna and density rules were not run.
 The cell is 68.5 um by 86.8 um (5950 um^2).
 
 Wake-up

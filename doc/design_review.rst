@@ -314,8 +314,13 @@ misses its figure.
        path, and wake stepped in some samples at ss_cold: two NMOS in the
        summing-node loop clamp the summing nodes to VSS on PD, two PMOS in
        the drawn OTA hold its first stage at VDD, and the whole-rotator
-       decks guess those levels. The follower's outputs, cm and the units'
-       tails still float in power-down, and rotate steps at ff_cold.
+       decks guess those levels. The OTA's own pdbar and rstbar and its
+       output common-mode amplifier's sources and reference diode get
+       guesses too. In the CI run of 2026-12-21 (commit 0374f1b) no bench
+       stepped after its first operating point at tt, ss_cold or ss_hot,
+       and CI took 1595 s. The follower's outputs, cm and the units' tails
+       still float in power-down, so wake at ff_cold and ff_hot and rotate
+       at ff_cold still step.
      - coverage, stability, bandwidth and wake logs at tt and ss_cold free of
        gmin stepping after the first operating point; CI's printed wall
        time

@@ -309,6 +309,17 @@ Gmin stepping after every tuning point
    operating point, with the same margins and bandwidths to the digits
    printed.
 
+   The model bench's transistor reference, the channel deck, ran its three
+   VT points one after another in about 160 s, which made the model bench
+   the last run of CI's fault phase. It now runs as three ngspice runs side
+   by side, one VT point each, and gave the same figures (0.0458 deg at tt);
+   the fault phase took 98 s instead of 218 s. Listing the benches longest
+   first in signoff/rotator.toml did not change the order in which signoff
+   started them, which follows the rows of the locked limits, so the list
+   was put back. The CI run of 2026-12-21 (commit 0374f1b) then took 1595 s
+   on 8 cores, against 1964 s on 2026-12-20, and no bench stepped after its
+   first operating point at tt, ss_cold or ss_hot.
+
    Runs of 2026-12-21: coverage at ff_cold, samples 1 and 2, ran in 75 and
    82 s with no gmin stepping after the first operating point, and with the
    same spread as before (3.1656 dB at sample 1). Wake at ss_cold, five
@@ -323,8 +334,9 @@ Gmin stepping after every tuning point
    steps at every operating point after its first: in power-down the
    follower's outputs, and through the quadrature network cm and the muted
    gates, sit at a level that leakage sets (0.48 V), as do the units' tails.
-   It costs run time at ff_cold and ss_hot, where the benches still give
-   their figures; power-down levels for those nodes are not set yet.
+   The wake deck steps there too, at ff_cold and ff_hot. It costs run time
+   at those corners only, where the benches still give their figures;
+   power-down levels for those nodes are not set yet.
 
    The KLU solver runs the coverage, stability, bandwidth, hd3, startup, pd,
    power and vtstep decks, where it gave the same figures in about a third

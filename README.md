@@ -31,7 +31,7 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the `signoff run` of signoff/rotator.toml that
-`.ci/run` made on 2026-12-20 in a clean clone (commit 8dc98a6) with an empty
+`.ci/run` made on 2026-12-21 in a clean clone (commit 0374f1b) with an empty
 HOME. In every bench that holds the OTA, the OTA was simulated from the
 netlist extracted from its drawn layout (capacitance only), and every other
 block from its schematic. The lattice and start-up benches hold no OTA, so
@@ -41,10 +41,8 @@ the kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row
 was met at every corner and sample. Of the two stretch rows, which gate
 nothing, HD3 was met in every case and noise was missed (signoff/pending
 lists it). The typical column is the range over the typical-corner samples,
-or the one typical run where a row has no samples. That CI run took 1964 s
-of wall time on 8 cores with nothing else running, against the 30-minute aim
-(see below). An earlier clean-clone run on commit 82f5499, before the docs
-were brought up to date, gave the same figures.
+or the one typical run where a row has no samples. That CI run took 1595 s
+of wall time on 8 cores with nothing else running, within the 30-minute aim.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -53,15 +51,15 @@ were brought up to date, gave the same figures.
 | phase_gap, widest gap at 5 MHz over 8 states by 9 VT points | at most 5 deg | 0 deg | 0 deg | every sample | extracted OTA | met |
 | gain_spread at 5 MHz over every state and VT point | at most 4 dB | 0.56 to 0.64 dB | 3.17 dB | ff_cold, sample 1 | extracted OTA | met |
 | lattice_range, input common mode 0.50 and 0.60 V | at least 60 deg | 98.5 to 101.7 deg | 86.1 deg | ss_hot, 0.60 V, sample 3 | schematic | met |
-| bandwidth, closed-loop -3 dB, states 1000, 1010 and mute | at least 30 MHz | 53.2 to 54.2 MHz | 37.5 MHz | ss_hot, sample 2 | extracted OTA | met |
-| pm_differential | at least 60 deg | 74.5 to 78.0 deg | 73.3 deg | ff_cold, sample 4 | extracted OTA | met |
-| pm_common_mode, output common-mode loop | at least 55 deg | 76.3 to 77.2 deg | 75.1 deg | ff_cold, sample 4 | extracted OTA | met |
-| pm_summing_cm, summing-node common-mode loop | at least 55 deg | 87.6 to 87.8 deg | 87.0 deg | ff_cold, sample 2 | extracted OTA | met |
+| bandwidth, closed-loop -3 dB, states 1000, 1010 and mute | at least 30 MHz | 52.8 to 54.0 MHz | 37.6 MHz | ss_hot, sample 1 | extracted OTA | met |
+| pm_differential | at least 60 deg | 75.0 to 77.8 deg | 74.7 deg | ff_hot, sample 4 | extracted OTA | met |
+| pm_common_mode, output common-mode loop | at least 55 deg | 76.5 to 77.0 deg | 75.1 deg | ff_cold, sample 4 | extracted OTA | met |
+| pm_summing_cm, summing-node common-mode loop | at least 55 deg | 87.6 to 87.9 deg | 87.1 deg | ff_cold, sample 4 | extracted OTA | met |
 | bias_startup, settling after PD release, a 10 us ramp and a dip to 0.9 V | at most 0.5 us | 0.11 to 0.12 us | 0.17 us | ss_cold, sample 4 | schematic | met |
 | ready_time, READY after PD release | at most 1 us | 0.63 us | 0.73 us | ss_cold, sample 3 | extracted OTA | met |
-| wake_phase, phase 1 us after PD release against its final value, at mid VT | at most 2 deg | 0.11 to 0.13 deg | 0.23 deg | ss_hot, sample 5 | extracted OTA | met |
+| wake_phase, phase 1 us after PD release against its final value, at mid VT | at most 2 deg | 0.10 to 0.11 deg | 0.35 deg | ss_hot, sample 5 | extracted OTA | met |
 | active_power, typical corner, state 1010 | at most 7 mW | 5.05 mW | | tt | extracted OTA | met |
-| pd_current, PD high and CLK running, ff_hot | at most 2 uA | | 0.90 uA | ff_hot, sample 4 | extracted OTA | met |
+| pd_current, PD high and CLK running, ff_hot | at most 2 uA | | 0.98 uA | ff_hot, sample 4 | extracted OTA | met |
 | model_phase, model against the transistors, worst state at mid VT | at most 3 deg | 0.046 deg | | tt | model, extracted OTA | met |
 | logic_bench, failed checks of the sequencer's bench and reset test | 0 | 0 | | | Icarus | met |
 | logic_checks, checks made | at least 1 | 261 | | | Icarus | met |
@@ -74,11 +72,11 @@ were brought up to date, gave the same figures.
 
 The drawn OTA has its own configuration, signoff/ota.toml, which ended
 SIGNOFF PASS in the same CI run. Its layout is 68.5 um by 86.8 um
-(5950 um^2) with 717 fF of extracted wiring capacitance, has no error in the
+(5950 um^2) with 727 fF of extracted wiring capacitance, has no error in the
 kit's KLayout deck or in Magic's full rules, and matches its schematic in
 LVS. Its own row, the differential margin of the extracted OTA alone with its
 feedback network, the rated load, 0.5 pF on each summing node and a fixed
-bias from the bench, was 83.4 deg at tt, 95.2 deg at ss_cold and 72.1 deg at
+bias from the bench, was 83.3 deg at tt, 95.1 deg at ss_cold and 72.0 deg at
 ff_hot, against the specification's 60 deg.
 
 The four planted faults were caught in the same run: the Miller capacitors
@@ -88,20 +86,22 @@ the wrong pin fails model_phase (9.7 deg when the model bench was run by hand
 on a patched copy), and a synchroniser without its asynchronous clear fails
 logic_bench.
 
-The CI run took 1964 s, over the 30-minute aim. Every operating point of
-every bench converged by Newton at tt, but at ff_cold with mismatch the
-coverage samples fell into gmin stepping at most points and took 330 to
-410 s each against about 66 s elsewhere, and the wake bench stepped in some
-samples at the other corners. doc/failures.rst (Gmin stepping after every
-tuning point) gives the cause, the floating nodes of a muted unit, and the
-circuit change that it needs.
+In that CI run no bench fell into gmin stepping after its first operating
+point at tt, ss_cold or ss_hot, in any sample. At ff_cold and ff_hot the wake
+bench still stepped at every operating point after its first in six of its
+ten samples, and only at its transient's operating point in two more, and
+rotate stepped at ff_cold, because the follower's outputs, cm and the units'
+tails still float in power-down. The CI run of 2026-12-20 (commit 8dc98a6)
+had taken 1964 s. doc/failures.rst (Gmin stepping after every tuning point)
+gives the guesses and the power-down holds of the summing nodes and the OTA's
+first stage that brought the time down.
 
 Every transistor row also held at fourteen crossed corners within the
 specification's ranges (slow devices at 1.98 V, fast devices at 1.62 V, fast
 devices with high passives, slow devices with low passives, sf and fs), each
-bench run once without mismatch on 2026-12-20 with the extracted OTA, as
-`make crossings` repeats them, before the summing-node loop's power-down
-device was added. The datasheet lists the worst crossing of each row.
+bench run once without mismatch on 2026-12-21 with the extracted OTA by
+`make -j6 crossings`, on the design of that CI run. The datasheet lists the
+worst crossing of each row.
 
 ## Commands
 

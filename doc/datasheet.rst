@@ -81,7 +81,7 @@ the last one-cycle window (0.2 us) whose output phase lies more than 2 degrees
 from the final phase, which is fitted over 5.8 to 6.0 us after the step. A
 step whose phase does not then stay within 2 degrees for 1 us before that
 window is reported as not settled. The figures come from ``make vtstep`` on
-2026-12-20, in state 1000 without mismatch, with schematic blocks and the
+2026-12-21, in state 1000 without mismatch, with schematic blocks and the
 extracted OTA. VT was driven through 100 Ohm with a 0.5 ns edge, and each step
 started from the operating point at its first level.
 
@@ -177,15 +177,15 @@ state 1000. The absolute phase from the echo to the output also holds the
 lattice's share, which VT sets, and the RC-CR network's, which moves with the
 corner.
 
-Leaving mute pulls the summing nodes' common mode down by 0.34 to 0.47 V, and
+Leaving mute pulls the summing nodes' common mode down by 0.32 to 0.48 V, and
 the summing-node loop brings it back within 50 mV of its level in mute after
-0.05 to 0.37 us. No sample held the summing nodes at a rail. The output phase
+0.05 to 0.43 us. No sample held the summing nodes at a rail. The output phase
 is within 2 degrees of its final value after the first or second cycle. The
 step is the largest distance of the common mode after the edge from its mean
 over the cycle before it. The settling time is defined as for VT under Pins,
 with the final phase fitted over 1.8 to 2.0 us after the edge, so 0 means
 that the first cycle was already within 2 degrees. ``make unmute`` ran on
-2026-12-20 with five mismatch samples at ss_cold and at ff_hot, and the tt row
+2026-12-21 with five mismatch samples at ss_cold and at ff_hot, and the tt row
 is one run without mismatch (``signoff sim benches/settling.toml unmute
 --corner tt --samples 0``). Each run releases PD with D1 and D3 low, switches
 to state 1010 at 3 us with VT at mid VT, and holds schematic blocks with the
@@ -208,14 +208,14 @@ extracted OTA and the synthesised sequencer.
      - 76.7 deg
    * - ss_cold
      - 5
-     - 0.34 to 0.44 V
-     - 0.12 to 0.37 us
+     - 0.32 to 0.40 V
+     - 0.11 to 0.43 us
      - 0 to 0.2 us
-     - 66.0 to 67.4 deg
+     - 66.0 to 67.3 deg
    * - ff_hot
      - 5
-     - 0.37 to 0.47 V
-     - 0.05 to 0.24 us
+     - 0.36 to 0.48 V
+     - 0.05 to 0.34 us
      - 0 us
      - 85.1 to 85.9 deg
 

@@ -61,7 +61,8 @@ crossings: $(CROSSED_RUNS)
 	@cat $(CROSSED_RUNS) > build/crossings.txt
 	@cat build/crossings.txt
 
-build/crossed/%.txt: build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.spice benches/*.sp benches/*.spice) benches/crossed.toml
+build/crossed/%.txt: build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.spice benches/*.sp benches/*.spice benches/*.ctl) \
+	benches/crossed.toml
 	@mkdir -p build/crossed
 	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
 	at=""; if [ $$bench = lattice ]; then at="--at vicm=0.5,0.6"; fi; \
@@ -75,7 +76,7 @@ build/crossed/%.txt: build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.
 VTSTEP_RUNS := build/settle/vtstep-tt.txt build/settle/vtstep-ss_cold.txt
 UNMUTE_RUNS := build/settle/unmute-ss_cold.txt build/settle/unmute-ff_hot.txt
 SETTLE_INPUTS := build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.spice benches/*.sp benches/*.spice) \
-	benches/midvt.ctl benches/settling.toml measure/settle.py measure/phase.py measure/run.py
+	benches/midvt.ctl benches/guesses.ctl benches/settling.toml measure/settle.py measure/phase.py measure/run.py
 
 vtstep: $(VTSTEP_RUNS)
 	@cat $(VTSTEP_RUNS)

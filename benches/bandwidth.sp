@@ -39,33 +39,7 @@ set wr_vecnames
 op
 
 * newton start from this operating point
-let guess = v(nbias)
-set guess_nbias = "$&guess"
-let guess = v(pbias)
-set guess_pbias = "$&guess"
-let guess = v(sump)
-set guess_sum = "$&guess"
-let guess = v(outp)
-set guess_out = "$&guess"
-let guess = v(xfrontend.xgmi.xunit1.left_drain)
-set guess_drain = "$&guess"
-let guess = v(xota.stagep)
-set guess_stage = "$&guess"
-let guess = v(xota.cmsource)
-set guess_cmsource = "$&guess"
-let guess = v(xota.cmreturn)
-set guess_cmreturn = "$&guess"
-let guess = v(xfrontend.xgmi.replica_drain)
-set guess_replica = "$&guess"
-alterparam guess_nbias = $guess_nbias
-alterparam guess_pbias = $guess_pbias
-alterparam guess_sum = $guess_sum
-alterparam guess_out = $guess_out
-alterparam guess_drain = $guess_drain
-alterparam guess_stage = $guess_stage
-alterparam guess_cmsource = $guess_cmsource
-alterparam guess_cmreturn = $guess_cmreturn
-alterparam guess_replica = $guess_replica
+source $ROOT/benches/guesses_flat.ctl
 
 * axis 1000, diagonal 1010, mute 0000
 set states = ( axis diagonal mute )

@@ -37,33 +37,7 @@ set num_threads=1
 op
 
 * newton start from this operating point
-let guess = v(xcore.nbias)
-set guess_nbias = "$&guess"
-let guess = v(xcore.pbias)
-set guess_pbias = "$&guess"
-let guess = v(xcore.sump)
-set guess_sum = "$&guess"
-let guess = v(xcore.cmloop)
-set guess_cmloop = "$&guess"
-let guess = v(xcore.xfrontend.xgmi.xunit1.left_drain)
-set guess_drain = "$&guess"
-let guess = v(xcore.xota.stagep)
-set guess_stage = "$&guess"
-let guess = v(xcore.xota.cmsource)
-set guess_cmsource = "$&guess"
-let guess = v(xcore.xota.cmreturn)
-set guess_cmreturn = "$&guess"
-let guess = v(xcore.xfrontend.xgmi.replica_drain)
-set guess_replica = "$&guess"
-alterparam guess_nbias = $guess_nbias
-alterparam guess_pbias = $guess_pbias
-alterparam guess_sum = $guess_sum
-alterparam guess_cmloop = $guess_cmloop
-alterparam guess_drain = $guess_drain
-alterparam guess_stage = $guess_stage
-alterparam guess_cmsource = $guess_cmsource
-alterparam guess_cmreturn = $guess_cmreturn
-alterparam guess_replica = $guess_replica
+source $ROOT/benches/guesses.ctl
 reset
 let supply = v(vdd)
 set vsup = "$&supply"

@@ -216,6 +216,7 @@ def simulate(name, folder, header, netlist, values=None, run=None, lines=None):
         if count != 1:
             raise MeasureError(f"{name}.sp has {count} lines '{old}'")
     body = re.sub(r"^\.include (\S+)", lambda match: f".include \"{(DECKS / match.group(1)).resolve()}\"", body, flags=re.M)
+    body = body.replace("$ROOT", str(ROOT))
     deck = folder / f"{run}.sp"
     deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
 

@@ -151,7 +151,7 @@ other tools are present.
 | model/ | The real-number SystemVerilog model, its parameter script, the block decks that script runs, and a VT-step deck of the channel that `python3 measure/vt_step.py` runs by hand to check the model's VT lag |
 | flow/ | The OpenROAD flow configuration, constraints and script for the sequencer |
 | scripts/ | Synthesis script, the netlister that writes the sequencer's transistor netlist from the kit's cell SPICE, and the plot scripts |
-| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice, nodeset_chip.spice), the mid-VT search that several decks source (midvt.ctl), the crossed corners (crossed.toml), the settling benches outside CI (settling.toml), and the SystemVerilog testbenches of the model and the sequencer |
+| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice, nodeset_chip.spice, and guesses.ctl and guesses_flat.ctl, which take them from a deck's first operating point), the mid-VT search that several decks source (midvt.ctl), the crossed corners (crossed.toml), the settling benches outside CI (settling.toml), and the SystemVerilog testbenches of the model and the sequencer |
 | measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth, harmonics and settling, and the commands of the model, logic and flow benches |
 | tests/ | Tests of the measurements, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | The channel's configuration (kind models), the OTA's (kind analog), the locked limits and the pending list |

@@ -318,7 +318,9 @@ Gmin stepping after every tuning point
    started them, which follows the rows of the locked limits, so the list
    was put back. The CI run of 2026-12-21 (commit 0374f1b) then took 1595 s
    on 8 cores, against 1964 s on 2026-12-20, and no bench stepped after its
-   first operating point at tt, ss_cold or ss_hot.
+   first operating point at tt, ss_cold or ss_hot. A later run on commit
+   74dc4d7, where the guesses are set by a sourced fragment and nothing else
+   changed, gave the same table and the same steppings and took 1743 s.
 
    Runs of 2026-12-21: coverage at ff_cold, samples 1 and 2, ran in 75 and
    82 s with no gmin stepping after the first operating point, and with the

@@ -45,8 +45,8 @@ or the one typical run where a row has no samples. That CI run took 1595 s
 of wall time on 8 cores with nothing else running, within the 30-minute aim.
 A later clean-clone run on commit 74dc4d7, after the Newton guesses were
 moved into sourced fragments, gave the same table to every digit and took
-1743 s, with the same work; the difference is the machine's run-to-run
-spread.
+1743 s with the same runs and the same steppings; the 148 s between the two
+was not traced.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|

@@ -7,7 +7,7 @@ BENCH ?= rotate
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow breakdown vtstep unmute
+.PHONY: all rotate sim test signoff check plots clean crossings layout model logic flow breakdown vtstep unmute array
 
 all: build/sequencer.spice
 
@@ -99,6 +99,39 @@ build/settle/unmute-%.txt: $(SETTLE_INPUTS)
 	  $(PYTHON) measure/settle.py --samples build/sim-settle-unmute-$*/spec/unmute 2>&1; } > $@.part; \
 	worst=$$?; if [ $$status -ne 0 ] || [ $$worst -ne 0 ]; then cat build/sim-settle-unmute-$*.log $@.part; exit 1; fi
 	@mv $@.part $@
+
+# four channels steered on the model: the model bench at each locked corner side by side under make -j,
+# then one table at a time on JOBS cores, outside CI
+ARRAY_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+JOBS ?= 8
+MODEL_INPUTS := build/sequencer.spice build/gds/ota.gds $(wildcard spice/*.spice model/decks/*.sp benches/*.ctl) \
+	model/params.py measure/model.py
+TABLE_INPUTS := model/rotator.sv rtl/sequencer.sv benches/model_phase_tb.sv measure/array_table.py
+
+array: build/array/steering.txt build/array/echo.txt build/plotenv/bin/python
+	build/plotenv/bin/python scripts/array_plots.py
+	@cat build/array/steering.txt build/array/echo.txt
+
+build/array/params-%.txt: $(MODEL_INPUTS)
+	@mkdir -p build/array
+	@signoff sim signoff/rotator.toml model --corner $* --samples 0 --out build/sim-array-model-$* \
+	  > build/sim-array-model-$*.log 2>&1 || { cat build/sim-array-model-$*.log; exit 1; }
+	cp build/sim-array-model-$*/spec/model/$*/rotator.params $@
+
+build/array/table-%.txt: build/array/params-%.txt $(TABLE_INPUTS) | $(foreach c,$(ARRAY_CORNERS),build/array/params-$(c).txt)
+	$(PYTHON) measure/array_table.py --params $< --corner $* --out $@ --jobs $(JOBS)
+
+# one table at a time
+build/array/table-ss_cold.txt: | build/array/table-tt.txt
+build/array/table-ss_hot.txt: | build/array/table-ss_cold.txt
+build/array/table-ff_cold.txt: | build/array/table-ss_hot.txt
+build/array/table-ff_hot.txt: | build/array/table-ff_cold.txt
+
+build/array/steering.txt: $(foreach c,$(ARRAY_CORNERS),build/array/table-$(c).txt) measure/steering.py
+	$(PYTHON) measure/steering.py steer build/array --jobs $(JOBS) > /dev/null
+
+build/array/echo.txt: build/array/steering.txt build/array/params-tt.txt benches/array_echo_tb.sv
+	$(PYTHON) measure/steering.py echo build/array --params build/array/params-tt.txt > /dev/null
 
 test:
 	$(PYTHON) -m pytest -q tests

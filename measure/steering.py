@@ -32,6 +32,10 @@ ANGLE_STEP_DEG = 0.01
 OFFSET_STEP_DEG = 0.05
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
+# the VT DAC's full scale: the corner's own VDD, or a fixed reference at the typical VDD that
+# the DAC's output cannot pass on a lower supply
+DACS = ("vdd", "fixed")
+
 # channels that share one VT
 ARRANGEMENTS = {
     "pairs": ((0, 1), (2, 3)),
@@ -162,8 +166,9 @@ def choose(table, target):
     return [divmod(int(indices[index]), len(CODES)) for index in nearer[best]]
 
 
-def weights_of(table, settings):
-    return np.array([table.at([code])[state, 0] for state, code in settings])
+def weights_of(table, settings, scale=1.0):
+    """Channel gains at (state, code) settings, each code scaled and held at full scale."""
+    return np.array([table.at([min(code * scale, FULL_SCALE)])[state, 0] for state, code in settings])
 
 
 def worst(values, key=abs):
@@ -318,7 +323,7 @@ def rows_of(beams, settings, ideal):
 
 
 HEADER = "target angle error_deg level_db sidelobe_db sidelobe_over_ideal_db states codes"
-SUMMARY = "corner within worst_error_deg at lowest_level_db at highest_sidelobe_db at worst_over_ideal_db at"
+SUMMARY = "dac corner within worst_error_deg at lowest_level_db at highest_sidelobe_db at worst_over_ideal_db at"
 
 
 def summary(corner, beams, ideal):
@@ -351,12 +356,14 @@ def steer(folder, jobs=1):
         text += [f"{name}: {title}, settings from tt, {len(settings)} of {len(TARGETS)} targets set",
                  f"targets with no setting within {TOLERANCE_DEG} deg at tt: {spans(missed)}", SUMMARY]
         rows = []
-        for corner in CORNERS:
-            beams = {target: beam(weights_of(tables[corner], found)) for target, found in settings.items()}
-            rows += [f"{corner} {row}" for row in rows_of(beams, settings, ideal)]
-            if beams:
-                text.append(summary(corner, beams, ideal))
-        (folder / f"steer-{name}.txt").write_text("corner " + HEADER + "\n" + "\n".join(rows) + "\n")
+        for dac in DACS:
+            for corner in CORNERS:
+                scale = 1.0 if dac == "vdd" else tables["tt"].vdd / tables[corner].vdd
+                beams = {target: beam(weights_of(tables[corner], found, scale)) for target, found in settings.items()}
+                rows += [f"{corner} {dac} {row}" for row in rows_of(beams, settings, ideal)]
+                if beams:
+                    text.append(f"{dac} " + summary(corner, beams, ideal))
+        (folder / f"steer-{name}.txt").write_text("corner dac " + HEADER + "\n" + "\n".join(rows) + "\n")
         text.append("")
     (folder / "steering.txt").write_text("\n".join(text))
     print("\n".join(text))

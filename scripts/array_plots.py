@@ -27,7 +27,9 @@ def settings():
         sys.exit(f"array_plots: run `make array` first ({path} is missing)")
     found = {corner: {} for corner in CORNERS}
     for line in path.read_text().splitlines()[1:]:
-        corner, target, _, error, _, _, _, states, codes = line.split()
+        corner, dac, target, _, error, _, _, _, states, codes = line.split()
+        if dac != "vdd":
+            continue
         found[corner][int(target)] = (float(error), [int(state) for state in states.split(",")],
                                       [int(code) for code in codes.split(",")])
     return found
@@ -53,18 +55,20 @@ def main():
     axes.set_xlim(-90, 90)
     axes.set_xticks(range(-90, 91, 30))
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=3)
+    axes.legend(fontsize=6, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(OUT / "array_factor.png")
 
     figure, axes = plt.subplots(**STYLE)
     for corner in CORNERS:
         targets = sorted(chosen[corner])
-        axes.plot(targets, [chosen[corner][target][0] for target in targets], linewidth=1, label=corner)
+        axes.plot(targets, [chosen[corner][target][0] for target in targets], linestyle="none", marker="o",
+                  markersize=2.5, label=corner)
     axes.set_xlabel("target angle (deg)")
     axes.set_ylabel("pointing error (deg)")
+    axes.set_xticks(range(-60, 61, 20))
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=6, ncol=5)
+    axes.legend(fontsize=6, ncol=5, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(OUT / "pointing_error.png")
 

@@ -226,3 +226,20 @@ def test_echo_bench_without_settings_fails(tmp_path):
     run = subprocess.run(["vvp", "-n", str(bench), f"+params={PARAMETERS}", "+arrival=0", f"+out={tmp_path / 'x.txt'}"],
                          capture_output=True, text=True)
     assert "FATAL" in run.stdout + run.stderr or run.returncode != 0
+
+
+def test_fixed_reference_scales_codes_and_holds_full_scale(tmp_path):
+    table = ideal_table(tmp_path / "table.txt")
+    settings = [(0, 150), (0, 240)]
+    scaled = steering.weights_of(table, settings, 1.8 / 1.62)
+    assert np.degrees(np.angle(scaled)) == pytest.approx([90 * (150 * 1.8 / 1.62 - 100) / 100, 90], abs=1e-6)
+    assert np.degrees(np.angle(steering.weights_of(table, settings))) == pytest.approx([45, 90], abs=1e-6)
+
+
+def test_summary_takes_the_worst_target_in_either_order():
+    ideal = {10: -11.3, 20: -11.0}
+    first = {10: steering.Beam(10.3, -0.1, -12.0), 20: steering.Beam(19.0, -0.5, -9.0)}
+    second = dict(reversed(list(first.items())))
+    line = steering.summary("tt", first, ideal)
+    assert line == steering.summary("tt", second, ideal)
+    assert line.split() == ["tt", "1", "-1.00", "20", "-0.50", "20", "-9.00", "20", "2.00", "20"]

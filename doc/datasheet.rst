@@ -11,8 +11,9 @@ Tunable Branchline Coupler and a Digitally Controlled Vector Modulator"
 and II.B, carried from the D-band down to 5 MHz.
 
 The channel runs from 1.62 to 1.98 V over -20 to 85 C with no trim. Every
-figure in this datasheet is untrimmed, comes from ngspice, and names the run
-that made it. The OTA with its output common-mode loop is drawn, and every
+figure in this datasheet is untrimmed and names the run that made it. It
+comes from ngspice, except in the sections on the real-number model and on
+array steering, which say where a figure comes from the model. The OTA with its output common-mode loop is drawn, and every
 bench that holds it simulates the netlist extracted from its layout
 (capacitance only). Every other block is hand-written SPICE with junction
 areas and estimated wire loads, and the sequencer is simulated as synthesised
@@ -1286,9 +1287,11 @@ points of that range. At each it takes every state's phase and gain at
 in Icarus at the same VT with a 200 mVpp echo, fits the last 5 MHz cycle of
 each state against the echo, and prints the worst phase and gain difference
 over the states. The model_phase row judges the phase at mid VT and tt, and
-no row judges the other figures. Every figure below is from
-``signoff sim signoff/rotator.toml model --corner C --samples 0`` on
-2026-12-20.
+no row judges the other figures. The tt, ss_cold and ff_hot rows below
+are from ``signoff sim signoff/rotator.toml model --corner C --samples 0`` on
+2026-12-20, and the ss_hot and ff_cold rows from the same bench as
+``make -j5 array`` ran it on 2026-12-21 (commit 194d990), which gave the other
+three corners again within 0.001 degree.
 
 .. list-table::
    :header-rows: 1
@@ -1343,6 +1346,36 @@ no row judges the other figures. Every figure below is from
      - 1.389 V
      - 0.023 deg
      - 0.009 dB
+   * - ss_hot
+     - mid VT
+     - 1.274 V
+     - 0.073 deg
+     - 0.009 dB
+   * - ss_hot
+     - quarter
+     - 1.186 V
+     - 0.075 deg
+     - 0.012 dB
+   * - ss_hot
+     - three-quarter
+     - 1.388 V
+     - 0.072 deg
+     - 0.005 dB
+   * - ff_cold
+     - mid VT
+     - 1.255 V
+     - 0.039 deg
+     - 0.010 dB
+   * - ff_cold
+     - quarter
+     - 1.183 V
+     - 0.051 deg
+     - 0.014 dB
+   * - ff_cold
+     - three-quarter
+     - 1.372 V
+     - 0.036 deg
+     - 0.005 dB
 
 .. figure:: plots/model_error.png
 
@@ -1361,6 +1394,282 @@ sequencer and a testbench::
 benches/model_phase_tb.sv and benches/model_vt_step_tb.sv are the model
 bench's own testbenches. The echo should not change in the same time slot as
 the model's step, because the model then reads it one step early or late.
+
+Array steering
+--------------
+
+Four macros behind four elements of a receive array, at half-wavelength
+pitch for 5 MHz in tissue (1540 m/s, so 154 um), steer the receive beam from
+-60 to +60 degrees in 1-degree steps. Each channel is set by its state and by
+the code of an 8-bit VT DAC referred to VDD (VT = code / 255 x VDD). The
+settings are chosen from the typical corner's table alone, as an untrimmed
+product would hold them in a lookup, and the array factor of equation (1) in
+"A D-Band Phased-Array Chain Based on a Tunable Branchline Coupler and a
+Digitally Controlled Vector Modulator", Section IV, is then evaluated with each
+corner's table at the same states and codes. Every figure in this section
+comes from the real-number model, not from the transistors, and from
+``make -j5 array``, run on 2026-12-21 in a clean clone (commit 194d990) for
+the model's parameters and tables, and again on commit a396bab for the
+steering, the time-domain check and the plots, whose inputs were unchanged.
+The model's parameters at each corner come from the model bench's block runs,
+and the model agreed with the transistors at every corner in the same runs
+(see Agreement with the transistors).
+
+Tables
+~~~~~~
+
+measure/array_table.py runs benches/model_phase_tb.sv in Icarus at each code,
+so that the model is driven by a 200 mVpp sine through its pins, and fits each
+state's phase and gain at 5 MHz over its last cycle against the echo. It first
+takes every eighth code and then every half code (3.2 to 3.9 mV) across each
+interval where a state's phase moves by more than 0.5 degree or its gain by
+more than 0.05 dB. At tt the lattice moves the phase from about code 130
+(0.9 V) to full scale, by up to 2.2 degrees a code. Between the points of an
+interval that does not move, phase and gain are interpolated linearly. A table
+holds 196 to 286 codes of eight states.
+
+Figures
+~~~~~~~
+
+The main-lobe angle is the peak of the array factor over -90 to +90 degrees,
+found on a 0.01-degree grid and refined by a parabola. The pointing error is
+that angle less the target. The main-lobe level is the peak against the sum of
+the four channels' magnitudes, which an array with the same gains and exact
+phases would reach. The highest sidelobe is the largest array factor outside
+the main lobe, which runs down to the first minimum on each side, against the
+peak. Four equal elements at this pitch have a sidelobe of -11.3 dB when
+steered to broadside, which rises to -0.9 dB at 60 degrees, where the skirt
+of the next grating lobe enters the visible range. The tables therefore also
+give the sidelobe over that of the ideal array at the same target.
+
+One VT per channel
+~~~~~~~~~~~~~~~~~~
+
+Element m needs a phase of -180 sin(target) x m degrees less a common phase.
+Each channel takes the state and code whose phase at tt is nearest its share,
+with the common phase searched in 0.05-degree steps for the least worst
+channel error. At tt every target is then reached within 0.02 degree.
+
+.. list-table:: One VT per channel, DAC referred to each corner's VDD
+   :header-rows: 1
+
+   * - Corner
+     - Targets within 0.5 deg (of 121)
+     - Worst pointing error
+     - Lowest main-lobe level
+     - Highest sidelobe
+     - Worst sidelobe over the ideal's
+   * - tt
+     - 121
+     - -0.02 deg at -59
+     - -0.00 dB
+     - -1.00 dB at 60
+     - 0.36 dB at -10
+   * - ss_cold
+     - 14
+     - 9.56 deg at 55
+     - -0.80 dB at -18
+     - -0.51 dB at 55
+     - 6.57 dB at -23
+   * - ss_hot
+     - 27
+     - -7.53 deg at -53
+     - -0.51 dB at 17
+     - -0.69 dB at 55
+     - 5.82 dB at 1
+   * - ff_cold
+     - 25
+     - -6.76 deg at -43
+     - -0.50 dB at 12
+     - -0.91 dB at -60
+     - 5.73 dB at -37
+   * - ff_hot
+     - 20
+     - -8.62 deg at -43
+     - -0.57 dB at -48
+     - -0.87 dB at 55
+     - 5.41 dB at 12
+
+A DAC referred to VDD moves every VT with the supply, by -10% at the ss
+corners and +10% at the ff corners, on top of the corner's own shift of the
+lattice curve. The table below takes the same codes from a DAC with a fixed
+1.8 V reference, whose output cannot pass VDD at 1.62 V.
+
+.. list-table:: One VT per channel, DAC with a fixed 1.8 V reference
+   :header-rows: 1
+
+   * - Corner
+     - Targets within 0.5 deg (of 121)
+     - Worst pointing error
+     - Lowest main-lobe level
+     - Highest sidelobe
+     - Worst sidelobe over the ideal's
+   * - ss_cold
+     - 33
+     - 4.29 deg at 59
+     - -0.16 dB at -25
+     - -0.61 dB at 59
+     - 3.63 dB at 1
+   * - ss_hot
+     - 39
+     - 3.48 deg at 41
+     - -0.08 dB at 17
+     - -1.05 dB at 59
+     - 3.20 dB at 17
+   * - ff_cold
+     - 33
+     - -3.10 deg at -56
+     - -0.11 dB at -18
+     - -0.77 dB at -60
+     - 2.74 dB at -35
+   * - ff_hot
+     - 31
+     - -4.84 deg at -43
+     - -0.18 dB at 12
+     - -0.83 dB at -60
+     - 3.45 dB at 27
+
+Untrimmed, the beam lands within 0.5 degree of its target at only 14 to 39
+of the 121 targets away from tt, and within 9.6 degrees at worst. The
+channel's phase at a given state and code moves with the corner by an amount
+that differs from state to state and from code to code. The states move
+against each other by the vector modulator's own error at the corner (the
+function row's sector error, up to 8.5 degrees at ff_cold), and the lattice
+curve shifts along VT. A pointing error grows toward the ends of the range,
+because the main lobe moves by the phase error over cos(angle). The main lobe
+stays within 0.8 dB of the ideal array's. A fixed DAC reference halves the
+worst pointing error. Sub-degree pointing over temperature and supply needs
+settings per corner or a calibration, which the channel does not hold.
+
+.. figure:: plots/array_factor.png
+
+   Array factor against angle with one VT per channel, settings for -45, 0 and
+   30 degrees from the tt table, evaluated at tt (solid) and at ss_cold
+   (dashed), the corner of the largest pointing error, DAC referred to VDD.
+   Model figures from ``make array``. Drawn by scripts/array_plots.py.
+
+.. figure:: plots/pointing_error.png
+
+   Pointing error against target at every corner with one VT per channel and
+   settings from the tt table, DAC referred to VDD. Model figures from
+   ``make array``. Drawn by scripts/array_plots.py.
+
+Shared VTs
+~~~~~~~~~~
+
+As in the D-band array's Section IV, the four channels can also share fewer
+tuning voltages: two, each shared by a pair of channels, or one shared by all
+four. The study takes the reference's pairs (channels 0 and 1, and 2 and 3),
+interleaved pairs (0 and 2, and 1 and 3) and one common VT. Every state
+combination (8^4 = 4096) is searched with every code of each shared VT
+(256 x 256 for two VTs) at tt. A combination's main lobe is found by Newton's
+method on the array factor, started from the phase of the neighbouring
+elements' coupling, and must top a 32-point grid over every angle. At each
+target the setting that points within 0.1 degree with the highest main-lobe
+level is taken, or else the best within 0.5 degree, and its full array factor
+is checked.
+
+.. list-table:: Shared VTs, settings from tt
+   :header-rows: 1
+
+   * - VTs
+     - Targets reached at tt (of 121)
+     - Lowest main-lobe level at tt
+     - Worst sidelobe over the ideal's at tt
+     - Within 0.5 deg at ss_cold, ss_hot, ff_cold, ff_hot, DAC on VDD
+     - Worst pointing error, DAC on VDD
+     - Within 0.5 deg, fixed reference
+     - Worst pointing error, fixed reference
+   * - Two, pairs 0+1 and 2+3
+     - 121
+     - -0.17 dB
+     - 3.68 dB
+     - 19, 15, 3, 10
+     - 14.14 deg (ss_cold, 55)
+     - 27, 53, 53, 21
+     - -5.34 deg (ss_cold, -60)
+   * - Two, pairs 0+2 and 1+3
+     - 121
+     - -0.26 dB
+     - 4.61 dB
+     - 7, 13, 17, 13
+     - -6.52 deg (ff_cold, -45)
+     - 40, 43, 31, 38
+     - 4.07 deg (ff_hot, 45)
+   * - One, common
+     - 91
+     - -3.14 dB
+     - 10.29 dB
+     - 29, 25, 23, 39
+     - 56.6 deg (ss_hot, 20)
+     - 29, 25, 23, 39
+     - -56.6 deg (ss_hot, -20)
+
+Two shared VTs reach every target at tt, with sidelobes up to 4.6 dB above
+the ideal array's, because the two channels of a pair can differ only by the
+45-degree steps of their states. One common VT misses -59, -57, -54, -52,
+-50, -40, -36, -31, -29, -26, -23, -21, -8, -5, -2, 2, 5, 8, 21, 23, 26, 29,
+31, 36, 40, 50, 52, 54, 57 and 59 degrees. It reaches the others only with
+uneven state patterns whose main lobe is up to 3.1 dB below the ideal's, and
+at the ss corners the beam set for +20 or -20 degrees jumps to a former
+sidelobe 56 degrees away.
+
+Time-domain check
+~~~~~~~~~~~~~~~~~
+
+benches/array_echo_tb.sv places four model instances behind a plane-wave
+echo. Element m, at m pitches, hears the 5 MHz echo m x 154 um x sin(arrival)
+/ 1540 m/s earlier than element 0, and the bench sums the four differential
+outputs. measure/steering.py fits the sum's amplitude over two cycles
+from 3 us into the run against the echo's, and compares it
+with the magnitude of the array factor of the same settings from the tt table.
+A case agrees when the two differ by at most 1% of the sum of the channels'
+magnitudes. Every case agreed.
+
+.. list-table:: Plane-wave echo through four model instances, tt, one VT per channel
+   :header-rows: 1
+
+   * - Target
+     - Arrival
+     - States (D1 D2 D3 D4) and codes
+     - Summed amplitude / echo
+     - Array factor
+   * - -40 deg
+     - -40 deg
+     - 1011 at 209, 0010 at 189, 0011 at 145, 1000 at 169
+     - 14.658
+     - 14.658
+   * - -40 deg
+     - -15 deg
+     - the same
+     - 4.296
+     - 4.296
+   * - 0 deg
+     - 0 deg
+     - 1110 at 96 on every channel
+     - 14.979
+     - 14.979
+   * - 0 deg
+     - 15 deg
+     - the same
+     - 9.455
+     - 9.455
+   * - 25 deg
+     - 25 deg
+     - 1110 at 254, 0010 at 192, 1000 at 207, 1000 at 157
+     - 14.830
+     - 14.830
+   * - 25 deg
+     - 10 deg
+     - the same
+     - 9.678
+     - 9.678
+
+``make -j5 array`` runs the model bench at the five corners side by side, then
+builds one table at a time on JOBS cores (8 by default), searches the shared
+VTs and runs the time-domain check. It took 19 minutes on 8 cores in a clean
+clone and writes its tables and results into build/array (steering.txt,
+echo.txt, and one file of every target and corner for each arrangement).
 
 Sequencer verification
 ----------------------

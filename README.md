@@ -30,7 +30,7 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/rotator.toml that
+Every figure below but the array steering line comes from the `signoff run` of signoff/rotator.toml that
 `.ci/run` made on 2026-12-21 in a clean clone (commit 0374f1b) with an empty
 HOME. In every bench that holds the OTA, the OTA was simulated from the
 netlist extracted from its drawn layout (capacitance only), and every other
@@ -73,6 +73,15 @@ was not traced.
 | flow_routing, detailed-routing violations | 0 | 0 | | | OpenROAD | met |
 | input_noise at 5 MHz, estimated from .noise, worst of states 1000, 1010, 0010 and 1110 at mid VT and VT = VDD (stretch) | at most 10 nV/rtHz | 16.7 nV/rtHz | 20.6 nV/rtHz | ss_hot, state 1000, mid VT | extracted OTA | missed |
 | hd3 at 200 mVpp differential input, the same eight cases (stretch) | at most -50 dBc | -64.0 dBc | -60.1 dBc | ss_cold, state 1010, mid VT | extracted OTA | met |
+| array steering study, four channels at half-wavelength pitch, one VT per channel from an 8-bit DAC on VDD, settings from the tt table, worst pointing error over -60 to +60 deg (study, no row) | none | 0.02 deg | 9.6 deg | ss_cold, 55 deg target | model | printed |
+
+The array steering line is a model figure from `make -j5 array` on
+2026-12-21 (commit a396bab, tables from a clean clone on commit 194d990), not
+from the CI run. Untrimmed, 14 to 27 of the 121 targets stay within
+0.5 degree away from tt, and a DAC with a fixed reference halves the worst
+error. Two VTs shared by pairs of channels reach every target at tt, and one
+VT shared by all four reaches 91. The datasheet's section Array steering gives
+the tables.
 
 The drawn OTA has its own configuration, signoff/ota.toml, which ended
 SIGNOFF PASS in the same CI run. Its layout is 68.5 um by 86.8 um
@@ -123,6 +132,11 @@ datasheet's curves from typical-corner runs and the layout plot, and
 `make crossings` runs each short bench at the fourteen crossed corners of
 benches/crossed.toml (about 61 core-minutes, 14 minutes with `make -j6`,
 outside CI).
+`make -j5 array` runs the four-channel steering study on the model outside
+CI (about 19 minutes on 8 cores): the model bench at the five locked corners,
+a table of every state against the VT DAC's code at each, the settings from
+the tt table with one, two and one shared VT, and four model instances
+behind a plane-wave echo.
 `make vtstep` and `make unmute` run the settling benches of
 benches/settling.toml outside CI and print their figures. The first steps VT
 at tt and ss_cold (about 2 minutes each), and the second leaves mute with five
@@ -155,8 +169,8 @@ other tools are present.
 | model/ | The real-number SystemVerilog model, its parameter script, the block decks that script runs, and a VT-step deck of the channel that `python3 measure/vt_step.py` runs by hand to check the model's VT lag |
 | flow/ | The OpenROAD flow configuration, constraints and script for the sequencer |
 | scripts/ | Synthesis script, the netlister that writes the sequencer's transistor netlist from the kit's cell SPICE, and the plot scripts |
-| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice, nodeset_chip.spice, and guesses.ctl and guesses_flat.ctl, which take them from a deck's first operating point), the mid-VT search that several decks source (midvt.ctl), the crossed corners (crossed.toml), the settling benches outside CI (settling.toml), and the SystemVerilog testbenches of the model and the sequencer |
-| measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth, harmonics and settling, and the commands of the model, logic and flow benches |
+| benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice, nodeset_chip.spice, and guesses.ctl and guesses_flat.ctl, which take them from a deck's first operating point), the mid-VT search that several decks source (midvt.ctl), the crossed corners (crossed.toml), the settling benches outside CI (settling.toml), and the SystemVerilog testbenches of the model, the four-channel array and the sequencer |
+| measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth, harmonics and settling, the commands of the model, logic and flow benches, and the array steering study (array_table.py, steering.py) |
 | tests/ | Tests of the measurements, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | The channel's configuration (kind models), the OTA's (kind analog), the locked limits and the pending list |
 | doc/ | Datasheet, design review table, design failures and the datasheet's plots |

@@ -77,7 +77,7 @@ set feedheight 67.8
 # rows, p side
 set vtbus 3.0
 set feedbase 2.0
-set ringbottom 71.0
+set ringbottom 72.0
 set gaterail 72.4
 set rowbase 73.0
 set capbase [expr {$rowbase + 1.5}]
@@ -204,7 +204,8 @@ foreach side {p n} {
 # arm segments, interleaved with a dummy at each end
 set order {dummy p1 n1 n2 p2 p3 n3 n4 p4 p5 n5 n6 p6 dummy}
 set barpitch 4.45
-set clusterleft [expr {([centre 3] + [centre 4]) / 2 - 7 * $barpitch + 0.8}]
+# 2.2 um right of centre, so that no drop passes within 0.3 um of a capacitor's via stack
+set clusterleft [expr {([centre 3] + [centre 4]) / 2 - 28.13}]
 foreach bar $order index [lsearch -all $order *] {
     set x [expr {$clusterleft + $index * $barpitch}]
     if {$bar eq "dummy"} {

@@ -72,14 +72,16 @@ set capwidth 12.86
 set capheight 11.4
 set barwidth 2.85
 set barheight 8.19
-set feedheight 67.8
+set feedbars 31
+set feedlength 22.58
+set feedheight [expr {$feedlength + 4.16}]
 
 # rows, p side
 set vtbus 3.0
 set feedbase 2.0
-set ringbottom 72.0
-set gaterail 72.4
-set rowbase 73.0
+set ringbottom [expr {$feedbase + $feedheight + 2.2}]
+set gaterail [expr {$ringbottom + 0.4}]
+set rowbase [expr {$ringbottom + 1.0}]
 set capbase [expr {$rowbase + 1.5}]
 proc track {k} {expr {$::rowbase + 15.0 + 0.6 * $k}}
 set resistorbase [expr {$rowbase + 20.5}]
@@ -167,20 +169,20 @@ foreach side {p n} {
         via3 $c $rail
         vline1 $c $rail $strap
 
-        # feed from vt in eleven bars, joined alternately at the far and the near end
-        set feedx [expr {$c - 4.175}]
-        for {set b 0} {$b < 11} {incr b} {
-            place rg$side${k}_$b res_high_po_0p35 [expr {$feedx + 0.8 * $b}] $feedy w 0.35 l 63.64 guard 0
+        # feed from vt in bars joined alternately at the far and the near end, 31 x 22.58 = 699.98 um
+        set feedx [expr {$c - 0.4 * ($feedbars - 1) - 0.175}]
+        for {set b 0} {$b < $feedbars} {incr b} {
+            place rg$side${k}_$b res_high_po_0p35 [expr {$feedx + 0.8 * $b}] $feedy w 0.35 l $feedlength guard 0
         }
-        for {set b 0} {$b < 10} {incr b} {
-            set end [expr {$b % 2 == 0 ? 66.0 : 1.0}]
+        for {set b 0} {$b < $feedbars - 1} {incr b} {
+            set end [expr {$b % 2 == 0 ? $feedheight - 1.8 : 1.0}]
             set ya [my $side [expr {$feedbase + $end}]]
             set yb [my $side [expr {$feedbase + $end + 0.3}]]
             rect m1 [expr {$feedx + 0.8 * $b + 0.05}] $ya [expr {$feedx + 0.8 * ($b + 1) + 0.3}] $yb
         }
         via1 [expr {$feedx + 0.175}] [my $side $vtbus]
-        set last [expr {$feedx + 8.175}]
-        vline1 $last [my $side [expr {$feedbase + 67.0}]] $rail
+        set last [expr {$feedx + 0.8 * ($feedbars - 1) + 0.175}]
+        vline1 $last [my $side [expr {$feedbase + $feedheight - 0.8}]] $rail
         rect m1 $c [expr {$rail - 0.15}] $last [expr {$rail + 0.15}]
     }
 
@@ -197,7 +199,7 @@ foreach side {p n} {
     }
 
     # vt along the feeds
-    hline [my $side $vtbus] [expr {$ringleft - 2.0}] [expr {[centre 6] - 4.0}]
+    hline [my $side $vtbus] [expr {$ringleft - 2.0}] [expr {[centre 6] - 0.4 * ($feedbars - 1)}]
     via2 [expr {$ringleft - 2.0}] [my $side $vtbus]
 }
 
@@ -245,24 +247,26 @@ foreach side {p n} {
     via1 $ringright $y
 }
 
-# cross arms, sixteen units each, columns in A B B A order
+# cross arms, sixteen units each, columns in A B B A A B B A order
 # each column's top plates leave at the top and its bottom plates at the bottom
 set arrayleft [expr {$ringright + 8.0}]
 set columnpitch 29.31
 set rowpitch 27.85
-set arraybottom [expr {$middle - 4 * $rowpitch + 1.0}]
-set arraytop [expr {$arraybottom + 8 * $rowpitch - 2.0}]
+set arraybottom [expr {$middle - 2 * $rowpitch + 1.0}]
+set arraytop [expr {$arraybottom + 4 * $rowpitch - 2.0}]
 set topbus(inp) [expr {$arraytop + 2.0}]
 set topbus(inn) [expr {$arraytop + 3.0}]
 set bottombus(outn) [expr {$arraybottom - 2.0}]
 set bottombus(outp) [expr {$arraybottom - 3.0}]
-foreach column {0 1 2 3} arm {p n n p} {
+set count(p) 0
+set count(n) 0
+foreach column {0 1 2 3 4 5 6 7} arm {p n n p p n n p} {
     set x [expr {$arrayleft + $column * $columnpitch}]
     set plate [expr {$x + 12.9}]
     set strip [expr {$x + 27.05}]
-    for {set row 0} {$row < 8} {incr row} {
+    for {set row 0} {$row < 4} {incr row} {
         set y [expr {$arraybottom + $row * $rowpitch}]
-        place c$arm[expr {$column < 2 ? $row + 1 : $row + 9}] cap_mim_m3_1 $x $y w 25.45 l 25.45
+        place c$arm[incr count($arm)] cap_mim_m3_1 $x $y w 25.45 l 25.45
         if {$row > 0} {
             rect m4 [expr {$plate - 1.0}] [expr {$y - $rowpitch + 25.4}] [expr {$plate + 1.0}] [expr {$y + 0.45}]
             vline4 $strip [expr {$y - $rowpitch + 25.7}] [expr {$y + 0.15}]
@@ -279,7 +283,7 @@ foreach column {0 1 2 3} arm {p n n p} {
 # trunks from the arms' end tracks to the buses, the farther bus on the outer trunk
 array set trunk [list inn [expr {$ringright + 2.0}] outp [expr {$ringright + 3.0}] \
     inp [expr {$ringright + 4.0}] outn [expr {$ringright + 5.0}]]
-set arrayright [expr {$arrayleft + 3 * $columnpitch + 27.31}]
+set arrayright [expr {$arrayleft + 7 * $columnpitch + 27.31}]
 foreach net {inp inn outp outn} side {p n p n} j {0 0 6 6} {
     set y [my $side [track $j]]
     hline $y [lindex [dict get $spans $side,$j] 1] $trunk($net)

@@ -9,9 +9,10 @@ Arm drops against the capacitor via stacks
    (m3.2) and 22 in Magic's full rules (met3.2). Each resistor head reaches
    its track on a metal3 drop, and each bootstrap capacitor's bottom plate
    lands on its track through a via stack with a metal3 pad. With the
-   resistor row centred, drops of segments 1 and 3 passed 0.04 um from pads
-   of the third and fourth slices. The resistor row now sits 2.2 um right of
-   centre, where no drop comes closer than 0.79 um to a pad centre.
+   resistor row centred, drops of segments n1 and n6 passed 0.035 um from
+   pads of the third and fourth shunts' capacitors. The resistor row now sits
+   2.2 um right of centre, where no drop centre comes within 0.78 um of a pad
+   centre.
 
 Shunt diffusion too far from a substrate tap
    Magic's full rules reported 60 latch-up errors (LU.2) on the far ends of

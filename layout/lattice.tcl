@@ -70,7 +70,6 @@ set fetwidth 3.45
 set fetheight 13.57
 set capwidth 12.86
 set capheight 11.4
-set barwidth 2.85
 set barheight 8.19
 set feedbars 31
 set feedlength 22.58
@@ -96,10 +95,7 @@ proc slice {k} {expr {$::first + ($k - 1) * $::pitch}}
 proc centre {k} {expr {[slice $k] + $::capwidth + $::gap + $::fetwidth / 2}}
 set ringright [expr {[slice 7] + 1.5}]
 
-# chain nodes of each arm, tracks 0 to 6, and vss on track 7
-set nodes(p) {inp midp1 midp2 midp3 midp4 midp5 outp}
-set nodes(n) {inn midn1 midn2 midn3 midn4 midn5 outn}
-proc node {side k} {lindex $::nodes($side) $k}
+# track spans, chain nodes of each arm on tracks 0 to 6 and vss on track 7
 set spans {}
 proc reach {side k x} {
     global spans

@@ -132,8 +132,8 @@ without mismatch and at 0.60 V input common mode, gave 86.1 deg at ss_hot,
      - 94.7 deg
 
 These figures come from ``signoff run signoff/lattice.toml --out
-build/signoff-lattice -j 2`` on the layout of commit 518edb7, which ended
-SIGNOFF PASS in 56 s of wall time on two cores. The same bench on the
+build/signoff-lattice -j 2`` on commit a53128f, which ended
+SIGNOFF PASS in 53 s of wall time on two cores. The same bench on the
 schematic (``signoff sim`` with ``--schematic``) gave 86.1 deg at ss_hot and
 0.60 V, so the drawn wiring costs 0.8 deg there. Mismatch was not simulated
 in this configuration. The main configuration's lattice_range row runs ten

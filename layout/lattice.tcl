@@ -243,7 +243,7 @@ foreach side {p n} {
     via1 $ringright $y
 }
 
-# cross arms, sixteen units each, columns in A B B A A B B A order
+# cross arms, sixteen units each, columns in A B B A A B B A order between two dummy columns
 # each column's top plates leave at the top and its bottom plates at the bottom
 set arrayleft [expr {$ringright + 8.0}]
 set columnpitch 29.31
@@ -256,18 +256,21 @@ set bottombus(outn) [expr {$arraybottom - 2.0}]
 set bottombus(outp) [expr {$arraybottom - 3.0}]
 set count(p) 0
 set count(n) 0
-foreach column {0 1 2 3 4 5 6 7} arm {p n n p p n n p} {
+set count(dummy) 0
+foreach column {0 1 2 3 4 5 6 7 8 9} arm {dummy p n n p p n n p dummy} {
     set x [expr {$arrayleft + $column * $columnpitch}]
     set plate [expr {$x + 12.9}]
     set strip [expr {$x + 27.05}]
     for {set row 0} {$row < 4} {incr row} {
         set y [expr {$arraybottom + $row * $rowpitch}]
-        place c$arm[incr count($arm)] cap_mim_m3_1 $x $y w 25.45 l 25.45
+        set name [expr {$arm eq "dummy" ? "dummycap" : "c$arm"}]
+        place $name[incr count($arm)] cap_mim_m3_1 $x $y w 25.45 l 25.45
         if {$row > 0} {
             rect m4 [expr {$plate - 1.0}] [expr {$y - $rowpitch + 25.4}] [expr {$plate + 1.0}] [expr {$y + 0.45}]
             vline4 $strip [expr {$y - $rowpitch + 25.7}] [expr {$y + 0.15}]
         }
     }
+    if {$arm eq "dummy"} continue
     set top [expr {$arm eq "p" ? "inp" : "inn"}]
     set bottom [expr {$arm eq "p" ? "outn" : "outp"}]
     vline4 $plate [expr {$arraytop - 0.5}] [expr {$topbus($top) + 0.25}]
@@ -279,15 +282,27 @@ foreach column {0 1 2 3 4 5 6 7} arm {p n n p p n n p} {
 # trunks from the arms' end tracks to the buses, the farther bus on the outer trunk
 array set trunk [list inn [expr {$ringright + 2.0}] outp [expr {$ringright + 3.0}] \
     inp [expr {$ringright + 4.0}] outn [expr {$ringright + 5.0}]]
-set arrayright [expr {$arrayleft + 7 * $columnpitch + 27.31}]
+set arrayright [expr {$arrayleft + 9 * $columnpitch + 27.31}]
 foreach net {inp inn outp outn} side {p n p n} j {0 0 6 6} {
     set y [my $side [track $j]]
     hline $y [lindex [dict get $spans $side,$j] 1] $trunk($net)
     via2 $trunk($net) $y
     if {[info exists topbus($net)]} {set bus $topbus($net)} else {set bus $bottombus($net)}
     vline3 $trunk($net) [expr {min($y, $bus) - 0.2}] [expr {max($y, $bus) + 0.2}]
-    rect m3 [expr {$trunk($net) - 0.2}] [expr {$bus - 0.25}] [expr {$arrayright - 0.2}] [expr {$bus + 0.25}]
+    rect m3 [expr {$trunk($net) - 0.2}] [expr {$bus - 0.25}] [expr {$arrayright - $columnpitch - 0.2}] [expr {$bus + 0.25}]
 }
+
+# dummy columns on vss, through the gap between the middle rows on metal4 and a metal2 line from the ring
+set outerleft [expr {$arrayleft - 1.5}]
+set outerright [expr {$arrayright + 1.5}]
+via1 $ringright $middle
+hline $middle $ringright $outerright
+foreach x [list $outerleft $outerright] {
+    via2 $x $middle
+    via3 $x $middle
+}
+rect m4 $outerleft [expr {$middle - 0.25}] [expr {$arrayleft + 27.3}] [expr {$middle + 0.25}]
+rect m4 [expr {$arrayright - 27.31 + 11.9}] [expr {$middle - 0.25}] $outerright [expr {$middle + 0.25}]
 
 # vt between the two feed rows
 vline3 [expr {$ringleft - 2.0}] [expr {$vtbus - 0.2}] [expr {[my n $vtbus] + 0.2}]

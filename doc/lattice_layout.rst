@@ -9,10 +9,10 @@ and device names (spice/lattice.spice).
 
 .. figure:: plots/lattice_layout.png
 
-   Drawn layers of the lattice cell, 446.2 um wide and 115.9 um high. Drawn
+   Drawn layers of the lattice cell, 506.6 um wide and 115.9 um high. Drawn
    by scripts/layout_plot.py from the GDS that ``make layout`` writes.
 
-The left 206 um of the cell hold the arms and the right 233 um the cross-arm
+The left 206 um of the cell hold the arms and the right 291 um the cross-arm
 capacitors. The resistor row runs along the middle of the left part, with
 the p arm's shunt row below it and the n arm's shunt row above it. The n side
 is the mirror image of the p side about the resistor row, so both arms see
@@ -33,9 +33,10 @@ trunks to the capacitor array's buses.
    * - Cross arms (xcp1 to xcp16, xcn1 to xcn16)
      - 25.45 um units in eight columns of four, columns in A B B A A B B A
        order (A is xcp, inp to outn, and B is xcn, inn to outp), so both arms
-       share one centroid. Each column's top plates are joined on metal4 and
-       taken to the inp and inn buses above the array, its bottom plates to
-       the outn and outp buses below it
+       share one centroid. A dummy column at each end gives the outer A
+       columns the same neighbours as the inner ones. Each column's top
+       plates are joined on metal4 and taken to the inp and inn buses above
+       the array, its bottom plates to the outn and outp buses below it
    * - Arm segments (xrp1 to xrp6, xrn1 to xrn6)
      - W=2.85 bars in one row at 4.45 um pitch, in the order dummy, p1 n1 n2
        p2 p3 n3 n4 p4 p5 n5 n6 p6, dummy, between the two shunt rows
@@ -61,8 +62,10 @@ trunks to the capacitor array's buses.
        gate wiring crosses the horizontal sides on metal1. The cell has no
        n-well and therefore no well tap
    * - Dummies
-     - Gate, drain and source, or both resistor heads, on vss, so LVS drops
-       them
+     - Gate, drain and source, both resistor heads, or both capacitor plates
+       on vss, so LVS drops them. The dummy capacitor columns reach vss on a
+       metal2 line from the ring's right side and a metal4 strap through the
+       gap between the middle rows of units
 
 Every port is labelled on metal in the top cell.
 
@@ -132,8 +135,8 @@ without mismatch and at 0.60 V input common mode, gave 86.1 deg at ss_hot,
      - 94.7 deg
 
 These figures come from ``signoff run signoff/lattice.toml --out
-build/signoff-lattice -j 2`` on commit a53128f, which ended
-SIGNOFF PASS in 53 s of wall time on two cores. The same bench on the
+build/signoff-lattice -j 2`` on commit 33e53b5, which ended
+SIGNOFF PASS in 66 s of wall time on two cores. The same bench on the
 schematic (``signoff sim`` with ``--schematic``) gave 86.1 deg at ss_hot and
 0.60 V, so the drawn wiring costs 0.8 deg there. Mismatch was not simulated
 in this configuration. The main configuration's lattice_range row runs ten
@@ -142,7 +145,7 @@ because the cell has no layout key in signoff/rotator.toml yet.
 
 In the same run the kit's KLayout DRC deck (one thread) and Magic's full
 rules found no error, and LVS matched (92 devices and 6 ports). Antenna and
-density rules were not run. The extraction gave 3402 fF of wiring
+density rules were not run. The extraction gave 3428 fF of wiring
 capacitance, of which most is the cross arms' own.
 
 .. list-table::
@@ -151,13 +154,13 @@ capacitance, of which most is the cross arms' own.
    * - Extracted capacitance
      - Value
    * - Between inp and outn, and between inn and outp
-     - 930 fF and 927 fF
-   * - outp and outn to the substrate (cross-arm bottom plates and buses)
-     - 194 fF and 193 fF
+     - 929 fF and 927 fF
+   * - outn and outp to the substrate (cross-arm bottom plates and buses)
+     - 204 fF and 200 fF
    * - Twelve gate nets, to all others
      - 411 fF
    * - Total
-     - 3402 fF
+     - 3428 fF
 
 A single 25.45 um unit extracted alone in Magic gave 57 fF between its own
 plates beside the device, so about 916 fF of each of the two largest entries

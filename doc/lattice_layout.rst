@@ -18,10 +18,10 @@ the p arm's shunt row below it and the n arm's shunt row above it. The n side
 is the mirror image of the p side about the resistor row, so both arms see
 the same wiring. The gate feeds lie outside, below the p row and above the n
 row. Between each shunt row and the resistor row, every chain node of that
-arm (inp, midp1 to midp5 and outp on the p side) has its own metal2 track, and an eighth track
-carries vss. Shunt stripes rise to the tracks on metal1, resistor heads drop
-to them on metal3, and the bootstrap capacitors' bottom plates reach them
-from metal4. The four signal nets leave the ends of their tracks on metal3
+arm (inp, midp1 to midp5 and outp on the p side) has its own metal2 track,
+and an eighth track carries vss. Shunt stripes rise to the tracks on metal1,
+resistor heads drop to them on metal3, and the bootstrap capacitors' bottom
+plates reach them from metal4. The four signal nets leave the ends of their tracks on metal3
 trunks to the capacitor array's buses.
 
 .. list-table::
@@ -51,8 +51,8 @@ trunks to the capacitor array's buses.
        are joined on metal4 along the row's outer edge
    * - Gate feeds (xrgp1 to xrgp6, xrgn1 to xrgn6)
      - W=0.35 bars, 31 of 22.58 um for each feed (699.98 um), joined
-       alternately at their ends, each group under its own shunt and outside
-       the guard ring, away from the arm segments. vt runs on a metal2 bus
+       alternately at their ends, each group in line with its own shunt and
+       outside the guard ring, away from the arm segments. vt runs on a metal2 bus
        along each feed row's outer edge, and a metal3 trunk at the left edge
        joins the two buses
    * - Guard ring

@@ -43,9 +43,20 @@ proc vline1 {x ya yb} {rect m1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb}
 proc vline3 {x ya yb} {rect m3 [expr {$x - 0.2}] $ya [expr {$x + 0.2}] $yb}
 proc vline4 {x ya yb} {rect m4 [expr {$x - 0.25}] $ya [expr {$x + 0.25}] $yb}
 
+# one generator call for each distinct device, later copies as instances of its cell,
+# because the 372 feed bars took most of the run as generator calls
 proc place {name device x y args} {
+    global drawn
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    set key [list $device {*}$args]
+    if {[info exists drawn($key)]} {
+        getcell $drawn($key)
+        identify $name
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+        select cell $name
+        set drawn($key) [instance list celldef]
+    }
 }
 
 # substrate-tap ring on the centre line of its contacts, metal1 on the vertical sides only,

@@ -135,8 +135,8 @@ without mismatch and at 0.60 V input common mode, gave 86.1 deg at ss_hot,
      - 94.7 deg
 
 These figures come from ``signoff run signoff/lattice.toml --out
-build/signoff-lattice -j 2`` on commit 33e53b5, which ended
-SIGNOFF PASS in 66 s of wall time on two cores. The same bench on the
+build/signoff-lattice -j 2`` on commit 4fa7eea, which ended
+SIGNOFF PASS in 52 s of wall time on two cores. The same bench on the
 schematic (``signoff sim`` with ``--schematic``) gave 86.1 deg at ss_hot and
 0.60 V, so the drawn wiring costs 0.8 deg there. Mismatch was not simulated
 in this configuration. The main configuration's lattice_range row runs ten

@@ -138,8 +138,10 @@ These figures come from ``signoff run signoff/lattice.toml --out
 build/signoff-lattice -j 2`` on commit 4fa7eea, which ended
 SIGNOFF PASS in 52 s of wall time on two cores. The same bench on the
 schematic (``signoff sim`` with ``--schematic``) gave 86.1 deg at ss_hot and
-0.60 V, so the drawn wiring costs 0.8 deg there. Mismatch was not simulated
-in this configuration. The main configuration's lattice_range row runs ten
+0.60 V, so the drawn wiring costs 0.8 deg there. The configuration's row
+runs no mismatch samples. Ten samples of the extracted cell at ss_hot and
+0.60 V, run apart with ``signoff sim`` (``--samples 10``), gave 85.27 to
+85.44 deg. The main configuration's lattice_range row runs ten
 mismatch samples at every corner, and it still simulates the schematic,
 because the cell has no layout key in signoff/rotator.toml yet.
 

@@ -21,7 +21,7 @@ Shunt diffusion too far from a substrate tap
    1 um from each row, which puts every point of a finger within 14.5 um.
 
 Phase range of zero on the lattice bench
-   The first lattice_alone deck printed a range of 0 deg at every point. It
+   The first lattice_alone deck printed a range of 0 deg in every run. It
    gathered the phases as a word list for ``compose``, and a list of
    negative numbers such as ``-2.21 -1.98`` is read as one subtraction, so
    the vector held a single value. Each phase is now written in parentheses,

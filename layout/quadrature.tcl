@@ -200,7 +200,7 @@ foreach {column side} {0 -1 9 1} {
 
 # resistors
 # the i and q series resistors in i q q i order between dummies, the tap resistors beside them
-set resbottom [expr {$busy(qn) - 24.0}]
+set resbottom [expr {$busy(qn) - 18.0}]
 set respitch 6.0
 set resx0 [expr {($left + $right) / 2 - 2.5 * $respitch}]
 set k 0

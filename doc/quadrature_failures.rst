@@ -6,14 +6,14 @@ judged, with its cause and the fix that is now in the design.
 
 Open dummy bottom plates
    The first layout left the bottom plates of all ten dummy MIM units on
-   nets of their own, and LVS reported ten unmatched capacitors. The metal4
+   nets of their own, and LVS found ten unmatched bottom-plate nets. The metal4
    stub from each dummy's strip to its outer metal5 track was drawn towards
    the wrong side of the track, so it stopped about 0.1 um short of the
    via4. The stub now ends past the via on the outer side.
 
 Operating points in gmin stepping
    The first deck of the balance bench fell back to dynamic gmin stepping at
-   every operating point at tt. The deck now sets Newton guesses on the
+   four of its six operating points at tt. The deck now sets Newton guesses on the
    reference lines, preturn, the replica drains, and each transconductor
    unit's drains and control complements (on_b from its state, pol_b at
    VDD). Every operating point then converged directly at all five locked

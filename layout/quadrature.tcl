@@ -99,6 +99,7 @@ foreach net $buses {
     set busx($net) {}
     incr k
 }
+set ringmiddle [expr {$busy(qn) - 2.5}]
 
 # column origins, even columns mirrored so that their strip lies on the left
 set x $left
@@ -109,7 +110,7 @@ for {set column 0} {$column < 10} {incr column} {
 set right [expr {$x - $narrow}]
 
 proc place {column row kind} {
-    global colx base rowpitch size width top bottom stubs tops
+    global colx base rowpitch size top bottom stubs tops
     set x $colx($column)
     set y [expr {$base + $row * $rowpitch}]
     set name [expr {$kind eq "d" ? "cdummy${column}_$row" : "c${column}_$row"}]
@@ -119,10 +120,8 @@ proc place {column row kind} {
     if {$mirrored} {
         select cell $name
         sideways
-        set plate [expr {$x + 1.86}]
         set strip [expr {$x + 0.26}]
     } else {
-        set plate [expr {$x + 0.4}]
         set strip [expr {$x + 30.24}]
     }
     # top plate on its net's track over the plate
@@ -140,7 +139,7 @@ for {set row 0} {$row < 5} {incr row} {
 }
 
 # top-plate tracks over each column
-# the plate centre takes inp or inn and ip sits to one side, away from the channel
+# inp and inn straddle the plate centre, and ip lies further out, away from the channel
 foreach column {0 1 2 3 4 5 6 7 8 9} {
     set mirrored [expr {$column % 2 == 0}]
     set centre [expr {$colx($column) + ($mirrored ? 15.98 : 14.52)}]
@@ -151,7 +150,7 @@ foreach column {0 1 2 3 4 5 6 7 8 9} {
         foreach y $tops($column,$net) {via4 $tx [expr {$y + 14.5}]}
         set ytop [expr {[tcl::mathfunc::max {*}$tops($column,$net)] + 14.5 + 0.8}]
         if {$net eq "vss"} {
-            track $tx [expr {$base - 17.0}] $ytop
+            track $tx $ringmiddle $ytop
             set ground($column) $tx
         } else {
             track $tx [expr {$busy($net) - 0.8}] $ytop
@@ -187,14 +186,13 @@ foreach {a b} {1 2 3 4 5 6 7 8} {
 
 # dummy bottom plates on an outer track
 foreach {column side} {0 -1 9 1} {
-    set strip [expr {$column == 0 ? $colx(0) + 0.26 : $colx(9) + 30.24}]
-    set tx [expr {$strip + $side * 3.0}]
+    set tx [expr {[lindex $stubs($column,vss) 0 0] + $side * 3.0}]
     foreach stub $stubs($column,vss) {
         lassign $stub sx sy
         rect m4 $sx [expr {$sy - 0.7}] [expr {$tx + $side * 0.7}] [expr {$sy + 0.7}]
         via4 $tx $sy
     }
-    track $tx [expr {$base - 17.0}] [expr {$base + 4 * $rowpitch + 20.8}]
+    track $tx $ringmiddle [expr {$base + 4 * $rowpitch + 20.8}]
     set outer($column) $tx
 }
 
@@ -236,7 +234,7 @@ rect m1 [expr {$rx(rqp) - 1.4}] [expr {$headlow - 0.2}] [expr {$rx(rqn) + 1.4}] 
 # dummies on vss
 foreach name {rdummy1 rdummy2} {
     set hx $rx($name)
-    rect m1 [expr {$hx - 0.3}] [expr {$resbottom - 2.0}] [expr {$hx + 0.3}] $headhigh
+    rect m1 [expr {$hx - 0.3}] [expr {$resbottom - 3.0}] [expr {$hx + 0.3}] $headhigh
 }
 
 # tap resistors, horizontal and side by side
@@ -259,9 +257,7 @@ foreach {name net hx} [list rcp inp [expr {$tapx + 46.6}] rcn inn [expr {$tapx +
 }
 # cm on metal2 under the resistors
 set cmy [expr {$resbottom - 1.0}]
-foreach x [list $tapleft $tapleft] y [list $ty(rcp) $ty(rcn)] {
-    via1 $x $y
-}
+foreach name {rcp rcn} {via1 $tapleft $ty($name)}
 rect m2 [expr {$tapleft - 0.15}] $cmy [expr {$tapleft + 0.15}] $ty(rcn)
 via1 $rx(rqp) $headlow
 rect m2 [expr {$rx(rqp) - 0.15}] $cmy [expr {$rx(rqp) + 0.15}] $headlow
@@ -275,7 +271,6 @@ foreach net $buses {
 # guard rings, one round the array and one round the resistors
 set ringleft [expr {$left - 6.0}]
 set ringright [expr {$right + 6.0}]
-set ringmiddle [expr {$busy(qn) - 2.5}]
 set ringlow [expr {$resbottom - 3.0}]
 set ringtop [expr {$base + 4 * $rowpitch + $height + 2.5}]
 ring $ringleft $ringmiddle $ringright $ringtop
@@ -283,11 +278,6 @@ ring $ringleft $ringlow $ringright $ringmiddle
 foreach column {0 9} {
     ground $outer($column) $ringmiddle
     ground $ground($column) $ringmiddle
-    track $outer($column) $ringmiddle [expr {$base - 17.0}]
-    track $ground($column) $ringmiddle [expr {$base - 17.0}]
-}
-foreach name {rdummy1 rdummy2} {
-    rect m1 [expr {$rx($name) - 0.3}] $ringlow [expr {$rx($name) + 0.3}] [expr {$resbottom - 2.0}]
 }
 
 # ports

@@ -120,7 +120,7 @@ Checks and extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/quadrature.toml --out build/signoff-quadrature -j 2``
-was run on the layout of commit 402dfdc and ended SIGNOFF PASS in 2 min 7 s
+was run at commit 95e6d66 and ended SIGNOFF PASS in 2 min 23 s
 of wall time on two cores. The kit's KLayout deck and Magic's full rules
 found no error, and LVS matched 46 devices and 8 ports. Antenna and density
 rules were not run. The extraction (capacitance only) gave 4391 fF of wiring

@@ -159,14 +159,12 @@ build/plotenv/bin/python: requirements-plots.txt
 	build/plotenv/bin/python -m pip install -q -r requirements-plots.txt
 	touch $@
 
-# the ota cell's layout from the kit's device generators
-layout: build/gds/ota.gds build/gds/lattice.gds
+# drawn cells from the kit's device generators
+DRAWN := ota lattice quadrature gm_unit
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
-build/gds/ota.gds: layout/ota.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null
-
-build/gds/lattice.gds: layout/lattice.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lattice.tcl < /dev/null
+build/gds/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
 
 clean:
 	rm -rf build

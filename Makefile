@@ -160,10 +160,13 @@ build/plotenv/bin/python: requirements-plots.txt
 	touch $@
 
 # the ota cell's layout from the kit's device generators
-layout: build/gds/ota.gds
+layout: build/gds/ota.gds build/gds/gm_unit.gds
 
 build/gds/ota.gds: layout/ota.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl < /dev/null
+
+build/gds/gm_unit.gds: layout/gm_unit.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_unit.tcl < /dev/null
 
 clean:
 	rm -rf build

@@ -392,11 +392,9 @@ pin nbias m2 $xgate(xcancel_tail) [gatetrack tail nbias]
 pin preturn m2 $xgate(xreturn_balance) [gatetrack pmos preturn]
 
 # inner nets
-foreach net {left_drain right_drain left_gate right_gate cancel_tail tail left_source right_source return_left
-        return_right return_enable on_b pol_b} {
-    set row [expr {[string match return* $net] || $net in {on_b pol_b} ? "pmos" : [string match *gate $net] ? "switch" :
-        $net in {tail cancel_tail} ? "tail" : "input"}]
-    netname $net m3 $column($net) [expr {[string match *gate $net] ? [track switch $net] : [track $row $net]}]
+foreach {net row} {left_drain input right_drain input left_gate switch right_gate switch cancel_tail tail tail tail
+        left_source input right_source input return_left pmos return_right pmos return_enable pmos on_b pmos pol_b pmos} {
+    netname $net m3 $column($net) [track $row $net]
 }
 netname tail_drain m2 [lindex $xs(xtail1) 0] [track tail tail_drain]
 netname cancel_drain m2 [lindex $xs(xcancel_tail) 0] [track tail cancel_drain]

@@ -12,7 +12,7 @@ model's unit run and the benches' Newton guesses use.
 
 .. figure:: plots/gm_unit_layout.png
 
-   Drawn layers of the unit, 67.2 um wide and 66.4 um high (4461 um^2).
+   Drawn layers of the unit, 76.3 um wide and 66.4 um high (5066 um^2).
    Drawn by scripts/layout_plot.py from the GDS that ``make layout`` writes.
 
 From the bottom, the cell holds the tail row, the input row, the switch row
@@ -48,7 +48,8 @@ reach their tracks without crossing the gate strap.
        row, between two pfet_01v8_lvt dummies
    * - Degeneration (xdegeneration_left, xdegeneration_right,
        xreturn_degeneration_left, xreturn_degeneration_right)
-     - Each matched pair side by side in the resistor ring, W=1.41
+     - Each matched pair side by side in the resistor ring, W=1.41, between
+       two dummies of its own length
    * - Commutator (xstraight_left, xcross_left, xcross_right,
        xstraight_right)
      - Centred in the switch row in that order, so that the right half
@@ -60,9 +61,10 @@ reach their tracks without crossing the gate strap.
    * - Control inverters, return switch, charge balance
      - At the row ends (on at the left, pol at the right)
    * - Dummies
-     - Gate, drain and source on their ring, so LVS drops them
+     - Gate, drain and source on their ring, and both heads of a dummy
+       resistor strapped to the ring, so LVS drops them
 
-The four resistors have no dummies. Every port is labelled on metal in the top
+Every port is labelled on metal in the top
 cell: vdd and vss on metal1, nbias and preturn on metal2, and the others on
 metal3 trunks. The inner nets carry labels with their schematic names.
 
@@ -104,7 +106,7 @@ Verification
 The unit has its own configuration, signoff/gm_unit.toml, of kind analog.
 Every figure below comes from one run of ``signoff run signoff/gm_unit.toml
 --out build/signoff-gm_unit -j 2`` on the layout script, bench and
-configuration of commit 910b64a, which took 56 s of wall time on two cores
+configuration of commit 910b64a, which took 43 s of wall time on two cores
 and ended SIGNOFF PASS.
 
 .. list-table::
@@ -120,11 +122,11 @@ and ended SIGNOFF PASS.
    * - LVS (Magic and netgen)
      - Match, 35 devices and 11 ports (43 devices as netgen counts them)
    * - Extracted wiring capacitance (capacitance only)
-     - 405.1 fF in all. On signal nets: outp 15.7 fF, outn 16.4 fF,
+     - 408.2 fF in all. On signal nets: outp 15.7 fF, outn 16.4 fF,
        left_gate 24.3 fF, right_gate 23.8 fF, left_drain 23.7 fF,
        right_drain 23.5 fF
    * - Area
-     - 4461 um^2
+     - 5066 um^2
 
 Antenna and density rules were not run.
 
@@ -177,5 +179,11 @@ The extracted column is the signoff run above. The schematic column comes from
 run from a copy of the configuration that lists all five, gave -69.8 dBc at
 ss_hot (116.6 mVpp) and -84.4 dBc at ff_hot (128.9 mVpp), so ss_cold and
 ff_cold are the configuration's corners besides tt. Straight and crossed
-differ by less than 0.01 dB at every corner. Mismatch was not simulated, and
-the row has no samples.
+differ by less than 0.01 dB at every corner.
+
+The row has no mismatch samples. A run with five fixed-seed samples at ss_cold
+on the extracted unit (``signoff sim signoff/gm_unit.toml gm_unit_alone
+--corner ss_cold --samples 5``, every block of the testbench drawing its own
+mismatch) gave -68.6 to -57.4 dBc, and two samples missed -60 dBc (-59.1 and
+-57.4). The sample at -57.4 dBc also had the lowest output current (15.3 uA
+against 16.2 uA nominal).

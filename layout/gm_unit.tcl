@@ -282,26 +282,33 @@ ring p $left $rail(input) $right $rail(switch)
 ring p $left $rail(switch) $right $ptop
 ring n $left $rail(pmos) $right $rail(top)
 set resistors [expr {$right + 1.5}]
-ring p $resistors $rail(tail) [expr {$resistors + 12.2}] $ptop
 
-# resistors, each matched pair side by side
-# the generator's heads are 2.1 um of metal1 at both ends of the body
+# resistors, each matched pair side by side between two dummies
+# the generator's heads are 2.1 um of metal1 at both ends of the body, and a dummy's heads are
+# strapped on metal1 to the ring below and above it
 set x [expr {$resistors + 1.5}]
-foreach name {xreturn_degeneration_left xreturn_degeneration_right} {
-    passive $name res_high_po_1p41 $x [expr {$rail(tail) + 1.5}] w 1.41 l 30 guard 0
-    set xres($name) [expr {$x + 0.705}]
-    set x [expr {$x + 2.3}]
+foreach {length y names} [list 30 [expr {$rail(tail) + 1.5}] \
+        {resistordummy1 xreturn_degeneration_left xreturn_degeneration_right resistordummy2} \
+        5 [expr {$rail(tail) + 4.5}] {resistordummy3 xdegeneration_left xdegeneration_right resistordummy4}] {
+    foreach name $names {
+        passive $name res_high_po_1p41 $x $y w 1.41 l $length guard 0
+        set xres($name) [expr {$x + 0.705}]
+        if {[string match resistordummy* $name]} {
+            rect m1 [expr {$x + 0.4}] $rail(tail) [expr {$x + 1.01}] [expr {$y + 1.0}]
+            rect m1 [expr {$x + 0.4}] [expr {$y + $length + 3.0}] [expr {$x + 1.01}] $ptop
+        }
+        set x [expr {$x + 2.3}]
+    }
+    set x [expr {$x + 0.8}]
 }
-set x [expr {$x + 0.8}]
-foreach name {xdegeneration_left xdegeneration_right} {
-    passive $name res_high_po_1p41 $x [expr {$rail(tail) + 4.5}] w 1.41 l 5 guard 0
-    set xres($name) [expr {$x + 0.705}]
-    set x [expr {$x + 2.3}]
-}
+set resistorsend [expr {$x - 0.8 - 2.3 + 1.41 + 1.5}]
+
 proc head {name y} {
     via1 $::xres($name) $y
     list $y $::xres($name) $::xres($name)
 }
+ring p $resistors $rail(tail) $resistorsend $ptop
+
 set low [expr {$rail(tail) + 1.5}]
 set high(return) [expr {$low + 33.08}]
 set high(pair) [expr {$low + 3.0 + 8.08}]

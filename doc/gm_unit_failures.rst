@@ -12,9 +12,10 @@ Resistor ring too close
    before the first.
 
 Worst-case gate swing at every corner
-   The first testbench drove the unit at every corner with 130 mVpp, the
-   largest I line swing that a 200 mVpp echo gives over the locked corners
-   (128 mVpp at ff_cold). At ss_cold that gave -58.2 dBc against -60. A
+   The first testbench drove the unit at every corner with 130 mVpp, rounded
+   up from the largest I line swing that an AC run of the echo path found for
+   a 200 mVpp echo over the locked corners (128 mVpp at ff_cold, with one unit
+   on the I lines). At ss_cold that gave -58.2 dBc against -60. A
    200 mVpp echo gives only 114 mVpp at ss_cold, so the testbench now runs the
    echo path in AC at each corner and drives the unit with that corner's
    largest I or Q swing, which gives -61.8 dBc on the schematic.

@@ -128,7 +128,9 @@ and ended SIGNOFF PASS.
    * - Area
      - 5066 um^2
 
-Antenna and density rules were not run.
+Antenna and density rules were not run. Fourteen units side by side would
+add about 0.22 pF of this wiring to each summing node (outp and outn), which
+the level above must count in the summing-node capacitance.
 
 Third harmonic
 ~~~~~~~~~~~~~~
@@ -140,7 +142,9 @@ source, lattice, follower and quadrature network, all schematic) in AC at
 5 MHz with VT at 0 V and at VDD, and takes the largest differential swing of
 the I and Q lines. It then drives the unit with a clean sine of that swing on
 the follower's output level, through 1.2 kOhm per side (the quadrature
-resistors), so that the harmonic is the unit's own. The unit is on, straight
+resistors), so that the harmonic is the unit's own. The I and Q lines carry no
+unit in that AC run, so the swing is a few percent larger than in the channel,
+where seven units load each pair of lines. The unit is on, straight
 and then crossed, and its outputs feed the summing amplifier (ota, sumloop and
 feedback as schematics, the rated load) through a 0 V probe each. The
 harmonic is taken over four 5 MHz periods from 0.6 us by

@@ -104,7 +104,8 @@ Verification
 ~~~~~~~~~~~~
 
 The unit has its own configuration, signoff/gm_unit.toml, of kind analog.
-Every figure below comes from one run of ``signoff run signoff/gm_unit.toml
+The checks below and the extracted figures of the third harmonic come from one
+run of ``signoff run signoff/gm_unit.toml
 --out build/signoff-gm_unit -j 2`` on the layout script, bench and
 configuration of commit 95ae7aa, which took 35 s of wall time on two cores
 and ended SIGNOFF PASS.

@@ -136,10 +136,18 @@ build/array/echo.txt: build/array/steering.txt build/array/params-tt.txt benches
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# every configuration, each in its own run folder, the channel's long one first
+SIGNOFF_RUNS := signoff-rotator $(filter-out signoff-rotator,$(patsubst signoff/%.toml,signoff-%,$(CONFIGS)))
+.PHONY: $(SIGNOFF_RUNS)
 
-check: all layout test signoff
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: all layout
+	signoff run signoff/$*.toml
+
+# the tests and the drawn cells' short runs fill the cores that the channel's last long runs leave idle
+check: all layout
+	$(MAKE) -j8 --output-sync=target test $(SIGNOFF_RUNS)
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 

@@ -13,9 +13,14 @@ and II.B, carried from the D-band down to 5 MHz.
 The channel runs from 1.62 to 1.98 V over -20 to 85 C with no trim. Every
 figure in this datasheet is untrimmed and names the run that made it. It
 comes from ngspice, except in the sections on the real-number model and on
-array steering, which say where a figure comes from the model. The OTA with its output common-mode loop is drawn, and every
-bench that holds it simulates the netlist extracted from its layout
-(capacitance only). Every other block is hand-written SPICE with junction
+array steering, which say where a figure comes from the model. The OTA with
+its output common-mode loop is drawn, and every bench of the channel that
+holds it simulates the netlist extracted from its layout (capacitance only).
+The lattice, the quadrature network and the transconductor unit are drawn as
+well and signed off extracted on benches of their own, but the channel's
+benches still simulate their schematics, because extracted they make the
+channel's benches about three times slower (doc/failures.rst, Channel benches
+on the extracted cells). Every other block is hand-written SPICE with junction
 areas and estimated wire loads, and the sequencer is simulated as synthesised
 sky130_fd_sc_hd cells from the kit's cell SPICE. A real-number SystemVerilog
 model of the macro, with its parameters taken from block runs, serves chip
@@ -956,6 +961,574 @@ deck or in Magic's full rules, LVS matched uniquely (53 devices on each side
 as netgen counts them), and the extraction gave 727 fF of wiring
 capacitance. Antenna and density rules were not run.
 The cell is 68.5 um by 86.8 um (5950 um^2).
+
+Lattice layout
+--------------
+
+The lattice all-pass is a drawn cell. layout/lattice.tcl places every device
+from the kit's Magic device generators and wires it by coordinates, and
+``make layout`` runs it in Magic in batch to write build/gds/lattice.gds,
+which is never committed. The cell keeps the schematic's subcircuit, ports
+and device names (spice/lattice.spice).
+
+.. figure:: plots/lattice_layout.png
+
+   Drawn layers of the lattice cell, 506.6 um wide and 115.9 um high. Drawn
+   by scripts/layout_plot.py from the GDS that ``make layout`` writes.
+
+The left 206 um of the cell hold the arms and the right 291 um the cross-arm
+capacitors. The resistor row runs along the middle of the left part, with
+the p arm's shunt row below it and the n arm's shunt row above it. The n side
+is the mirror image of the p side about the resistor row, so both arms see
+the same wiring. The gate feeds lie outside, below the p row and above the n
+row. Between each shunt row and the resistor row, every chain node of that
+arm (inp, midp1 to midp5 and outp on the p side) has its own metal2 track,
+and an eighth track carries vss. Shunt stripes rise to the tracks on metal1,
+resistor heads drop to them on metal3, and the bootstrap capacitors' bottom
+plates reach them from metal4. The four signal nets leave the ends of their tracks on metal3
+trunks to the capacitor array's buses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Placement
+   * - Cross arms (xcp1 to xcp16, xcn1 to xcn16)
+     - 25.45 um units in eight columns of four, columns in A B B A A B B A
+       order (A is xcp, inp to outn, and B is xcn, inn to outp), so both arms
+       share one centroid. A dummy column at each end gives the outer A
+       columns the same neighbours as the inner ones. Each column's top
+       plates are joined on metal4 and taken to the inp and inn buses above
+       the array, its bottom plates to the outn and outp buses below it
+   * - Arm segments (xrp1 to xrp6, xrn1 to xrn6)
+     - W=2.85 bars in one row at 4.45 um pitch, in the order dummy, p1 n1 n2
+       p2 p3 n3 n4 p4 p5 n5 n6 p6, dummy, between the two shunt rows
+   * - Triode shunts (xtp1 to xtp6, xtn1 to xtn6)
+     - W=52, four-finger devices at 33 um pitch, one row for each arm, the n
+       row the mirror image of the p row, with a one-finger W=13 dummy at
+       each row end
+   * - Bootstrap capacitors (xcsp, xcdp, xcsn, xcdn)
+     - 11 um units on either side of their own shunt, the source capacitor to
+       the left and the drain capacitor mirrored to the right, each
+       bottom-plate strip facing the shunt. The two top plates and the gate
+       are joined on metal4 along the row's outer edge
+   * - Gate feeds (xrgp1 to xrgp6, xrgn1 to xrgn6)
+     - W=0.35 bars, 31 of 22.58 um for each feed (699.98 um), joined
+       alternately at their ends, each group in line with its own shunt and
+       outside the guard ring, away from the arm segments. vt runs on a metal2 bus
+       along each feed row's outer edge, and a metal3 trunk at the left edge
+       joins the two buses
+   * - Guard ring
+     - One substrate-tap ring around both shunt rows and the resistor row,
+       1 um from each shunt row, so that every point of the 13 um fingers
+       lies within 15 um of a tap. Only its vertical sides carry metal1, so
+       gate wiring crosses the horizontal sides on metal1. The cell has no
+       n-well and therefore no well tap
+   * - Dummies
+     - Gate, drain and source, both resistor heads, or both capacitor plates
+       on vss, so LVS drops them. The dummy capacitor columns reach vss on a
+       metal2 line from the ring's right side and a metal4 strap through the
+       gap between the middle rows of units
+
+Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 12 61
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - inp, inn
+     - input
+     - metal3
+     - Echo from the 200 Ohm source
+   * - outp, outn
+     - output
+     - metal3
+     - All-pass outputs to the follower
+   * - vt
+     - input
+     - metal3
+     - Tuning voltage, gate load only
+   * - vss
+     - supply
+     - metal1
+     - Substrate, resistor bodies and dummies
+
+Verification
+~~~~~~~~~~~~
+
+signoff/lattice.toml judges the drawn cell on its own bench
+(lattice_alone). The bench simulates the extracted cell (capacitance only)
+fed from 100 Ohm on each side of the differential source, loaded by the
+follower as a schematic with the reference cell biasing it, the quadrature
+network behind the follower, 0.1 pF on each I and Q line for the units'
+gates and 20 fF of wiring on each lattice output. It sweeps VT from 0 V to
+the supply at 37 points with one AC point at 5 MHz each, and prints the span
+of the unwrapped phase. Each operating point converged by Newton, with no
+gmin stepping in any of the six runs.
+
+Besides tt, the configuration runs the two locked corners where the lattice
+range is smallest. The main configuration's lattice bench on the schematic,
+without mismatch and at 0.60 V input common mode, gave 86.1 deg at ss_hot,
+93.9 deg at ff_hot, 95.7 deg at ss_cold and 98.5 deg at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Input common mode
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Lattice range, VT from 0 V to VDD
+     - 60 deg min
+     - 0.50 V
+     - 101.8 deg
+     - 92.4 deg
+     - 96.5 deg
+   * -
+     -
+     - 0.60 V
+     - 98.7 deg
+     - 85.4 deg
+     - 94.7 deg
+
+These figures come from ``signoff run signoff/lattice.toml --out
+build/signoff-lattice -j 2`` on commit 4fa7eea, which ended
+SIGNOFF PASS in 52 s of wall time on two cores. The same bench on the
+schematic (``signoff sim`` with ``--schematic``) gave 86.1 deg at ss_hot and
+0.60 V, so the drawn wiring costs 0.8 deg there. The configuration's row
+runs no mismatch samples. Ten samples of the extracted cell at ss_hot and
+0.60 V, run apart with ``signoff sim`` (``--samples 10``), gave 85.27 to
+85.44 deg. The main configuration's lattice_range row runs ten
+mismatch samples at every corner, and it still simulates the schematic,
+because the cell has no layout key in signoff/rotator.toml yet.
+
+In the same run the kit's KLayout DRC deck (one thread) and Magic's full
+rules found no error, and LVS matched (92 devices and 6 ports). Antenna and
+density rules were not run. The extraction gave 3428 fF of wiring
+capacitance, of which most is the cross arms' own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted capacitance
+     - Value
+   * - Between inp and outn, and between inn and outp
+     - 929 fF and 927 fF
+   * - outn and outp to the substrate (cross-arm bottom plates and buses)
+     - 204 fF and 200 fF
+   * - Twelve gate nets, to all others
+     - 411 fF
+   * - Total
+     - 3428 fF
+
+A single 25.45 um unit extracted alone in Magic gave 57 fF between its own
+plates beside the device, so about 916 fF of each of the two largest entries
+is that figure for sixteen units, not wiring between the arms.
+
+Quadrature network layout
+-------------------------
+
+The RC-CR quadrature network is drawn from the kit's Magic device generators.
+layout/quadrature.tcl places forty MIM units, their ten dummies and the six
+res_high_po resistors, and wires them by coordinates. ``make layout`` runs it
+in Magic in batch and writes build/gds/quadrature.gds, which is never
+committed. The cell keeps the schematic's subcircuit (spice/quadrature.spice),
+its ports and its device names.
+
+.. figure:: plots/quadrature_layout.png
+
+   Drawn layers of the quadrature cell, 385.4 um wide and 192.1 um high
+   (74,047 um^2). Drawn by scripts/layout_plot.py from the GDS that
+   ``make layout`` writes. Metal5 is not shown.
+
+The capacitor array fills the upper part of the cell. It holds ten columns of
+five 28.64 um units, the eight middle columns for the network and one column
+of dummies at each end. The columns face each other in pairs. Within a pair
+the two bottom-plate strips share a 12 um channel, and between pairs the top
+plates face each other across 2 um. Each top plate reaches a metal5 track
+that runs over its column through a via4 at the plate's centre line. Each
+bottom plate leaves its strip by a short metal4 stub into the channel, where
+three metal5 tracks carry in, qp and qn. The tracks drop to six metal4 buses
+under the array, one for each signal net. The resistor row lies under the
+buses in a substrate-tap ring of its own, which shares one side with the ring
+round the array.
+
+Every unit of a group has the same plate order, because the schematic gives
+every MIM's top plate first:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16
+
+   * - Group
+     - Units
+     - Top plate
+     - Bottom plate
+   * - I (xci1 to xci8)
+     - 8
+     - ip
+     - in
+   * - Q positive (xcqp1 to xcqp16)
+     - 16
+     - inp
+     - qp
+   * - Q negative (xcqn1 to xcqn16)
+     - 16
+     - inn
+     - qn
+
+The network's columns hold the groups in this order, row 0 at the bottom
+(i for the I group, p and n for the two Q groups). Every group is symmetric
+under a half turn about the array's centre, so each has its centroid there,
+and the two Q groups alternate along every row.
+
+::
+
+   row 4   n p i n p i n p
+   row 3   p n p n p n p n
+   row 2   p i n i i n i p
+   row 1   n p n p n p n p
+   row 0   p n i p n i p n
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Placement
+   * - I and Q capacitor units
+     - Common centroid in the 8 by 5 array above. Each group has half its
+       units in each of the two column orientations
+   * - Dummy capacitor units
+     - A column of five at each end of the array, both plates on vss through
+       their own metal5 tracks
+   * - I and Q resistors (xrip, xrqp, xrqn, xrin)
+     - One row of W=2.85 bars at a 6 um pitch, interleaved in I Q Q I order,
+       so the two pairs share one centroid
+   * - Dummy resistors
+     - One W=2.85 bar at each end of that row, both heads tied to the ring
+       on metal1
+   * - Common-mode tap resistors (xrcp, xrcn)
+     - W=0.69 bars laid horizontally, side by side 3 um apart, to the right
+       of the row. Their cm heads are joined on metal2 to the Q resistors'
+       lower heads
+   * - Guard rings
+     - Substrate-tap rings on vss round the array and round the resistors.
+       The cell holds no n-well, so there is no well tap
+
+Every port is labelled on metal in the top cell: the six signal nets on their
+metal4 buses, cm on metal2 and vss on the metal1 ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - Follower outputs
+   * - ip, in
+     - output
+     - I lines, RC low-pass
+   * - qp, qn
+     - output
+     - Q lines, CR high-pass
+   * - cm
+     - output
+     - Common mode of inp and inn, which the Q resistors and the muted
+       transconductor units return to
+   * - vss
+     - supply
+     - Substrate, resistor bodies and dummies
+
+Checks and extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/quadrature.toml --out build/signoff-quadrature -j 2``
+was run at commit 95e6d66 and ended SIGNOFF PASS in 2 min 23 s
+of wall time on two cores. The kit's KLayout deck and Magic's full rules
+found no error, and LVS matched 46 devices and 8 ports. Antenna and density
+rules were not run. The extraction (capacitance only) gave 4391 fF of wiring
+capacitance. The largest parts are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Between
+     - fF
+     - Source
+   * - inp and qp, inn and qn
+     - 1158 each
+     - About 72 fF for every unit, across its plates
+   * - ip and in
+     - 580
+     - The same, for the eight I units
+   * - qp, qn and in to vss
+     - 272, 285 and 149
+     - Bottom plates and their tracks over the substrate
+   * - inp and inn
+     - 217
+     - Metal5 tracks crossing the other side's top plates
+   * - ip to inp and to inn
+     - 116 and 108
+     - The same, for the ip tracks
+
+The 72 fF across each unit is the overlap of the unit's metal4 with its own
+metal3 bottom plate, which Magic's extraction counts as wiring although the
+MIM plate lies between the two. It adds 4.4% to every unit alike, which lowers
+the network's centre frequency by the same fraction and moves the I to Q
+ratio by about 0.36 dB towards Q. The figures below carry it.
+
+I and Q balance
+~~~~~~~~~~~~~~~
+
+The row is judged on the cell alone (benches/quadrature_alone.sp). The echo
+enters through the 200 Ohm source of the common testbench fixture at an input
+common mode of 0.55 V, passes the follower's schematic, biased by the
+reference's schematic, and drives the extracted cell. Both transconductors
+load the I and Q lines as schematics, with the summing nodes held at
+0.55 VDD in place of the OTA's virtual ground and preturn on the summing-node
+loop's preset. The figure is the larger of two differences at 5 MHz: the I
+and Q amplitudes in state 1010 (five units of each group on), and the I
+amplitude in state 1000 against the Q amplitude in state 0010 (seven units
+on). Every operating point converged by Newton, with no gmin stepping in any
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Worst, dB
+     - Least, dB
+     - Note
+   * - tt
+     - 0.415
+     - 0.362
+     -
+   * - ss_hot
+     - 2.726
+     - 2.657
+     - Worst of the row, sample 3, Q larger
+   * - ff_cold
+     - 2.203
+     - 2.156
+     - I larger
+
+Each corner ran ten mismatch samples with signoff's fixed seeds, all in the
+run named above, against a limit of 3.0 dB. The corners are the two of the
+lock where the row was tightest on the schematic. A run of all five locked
+corners on the schematic without mismatch
+(``signoff sim signoff/quadrature.toml quadrature_alone --schematic
+--samples 0``, with ss_cold and ff_hot added for that run only) gave
+0.05 dB at tt, 1.97 at ss_cold, 2.40 at ss_hot, 2.57 at ff_cold and 2.14 at
+ff_hot, so the extraction's 4.4% moves the tightest corner from ff_cold to
+ss_hot.
+
+Transconductor unit layout
+--------------------------
+
+The transconductor unit (gm_unit) is drawn as a leaf cell, and transconductor
+stays its schematic parent with seven units per group. layout/gm_unit.tcl
+places every device from the kit's Magic device generators and wires it by
+coordinates, and ``make layout`` runs it in Magic in batch to write
+build/gds/gm_unit.gds, which is never committed. The layout keeps the
+schematic's subcircuit, ports and net names, so the extracted netlist carries
+left_drain, on_b, pol_b and the other inner nets under the names that the
+model's unit run and the benches' Newton guesses use.
+
+.. figure:: plots/gm_unit_layout.png
+
+   Drawn layers of the unit, 76.3 um wide and 66.4 um high (5066 um^2).
+   Drawn by scripts/layout_plot.py from the GDS that ``make layout`` writes.
+
+From the bottom, the cell holds the tail row, the input row, the switch row
+and the PMOS row in its own n-well. Each NMOS row sits in a substrate-tap ring
+on vss and the PMOS row in an n-tap ring on vdd. The four res_high_po
+resistors stand in a substrate-tap ring of their own to the right of the NMOS
+rows. Every row has a field of metal2 tracks under its devices, one track for
+each net of that row, and every source and drain stripe is carried down on
+metal1 to its track. Gates run on metal2 tracks above the row, metal3 trunks
+in two channels beside the rows join the tracks of different rows, and
+sources on a supply drop on metal1 to the ring below. The track field costs
+area, but the narrow switches (W = 0.42) with two signal terminals can then
+reach their tracks without crossing the gate strap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Placement
+   * - Input pair (xpair_left, xpair_right)
+     - Each side as two W=32, four-finger halves in A B B A order, common
+       centroid along the input row, between two nfet_01v8_lvt dummies
+   * - Cancellation pair (xcancel_left, xcancel_right)
+     - Side by side beside the input pair in the same row, between two
+       W=2, L=0.5 dummies
+   * - Tails (xtail1 to xtail4, xcancel_tail)
+     - One row, the cancellation tail in the middle and two unit tails on
+       either side, between two W=7.5, L=1 dummies. The tail and
+       cancellation switches sit at the two ends
+   * - Return sources (xreturn_left, xreturn_right)
+     - Each as two W=8 halves in A B B A order, common centroid in the PMOS
+       row, between two pfet_01v8_lvt dummies
+   * - Degeneration (xdegeneration_left, xdegeneration_right,
+       xreturn_degeneration_left, xreturn_degeneration_right)
+     - Each matched pair side by side in the resistor ring, W=1.41, between
+       two dummies of its own length
+   * - Commutator (xstraight_left, xcross_left, xcross_right,
+       xstraight_right)
+     - Centred in the switch row in that order, so that the right half
+       mirrors the left with outp and outn exchanged, between two dummies
+   * - Gate switches (xpass, xhold, xselect, xmute)
+     - Mirrored about the cell's axis, NMOS in the switch row and PMOS in
+       the PMOS row, each side's devices beside its own half of the
+       commutator or of the return array
+   * - Control inverters, return switch, charge balance
+     - At the row ends (on at the left, pol at the right)
+   * - Dummies
+     - Gate, drain and source on their ring, and both heads of a dummy
+       resistor strapped to the ring, so LVS drops them
+
+Every port is labelled on metal in the top
+cell: vdd and vss on metal1, nbias and preturn on metal2, and the others on
+metal3 trunks. The inner nets carry labels with their schematic names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - I or Q line, gates of the pair while on is high
+   * - cm
+     - input
+     - Quadrature common mode, gates of the pair while on is low
+   * - outp, outn
+     - output
+     - Summing nodes
+   * - on
+     - input
+     - Unit enable (high: gates on the lines, tails and returns on)
+   * - pol
+     - input
+     - Polarity (low: straight, high: crossed)
+   * - nbias
+     - input
+     - Tail bias from the reference
+   * - preturn
+     - input
+     - Return-source gate from the summing-node loop
+   * - vdd, vss
+     - supply
+     - vss is the substrate and the resistor bodies
+
+Verification
+~~~~~~~~~~~~
+
+The unit has its own configuration, signoff/gm_unit.toml, of kind analog.
+The checks below and the extracted figures of the third harmonic come from one
+run of ``signoff run signoff/gm_unit.toml
+--out build/signoff-gm_unit -j 2`` on the layout script, bench and
+configuration of commit 95ae7aa, which took 35 s of wall time on two cores
+and ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result
+   * - DRC, kit's KLayout deck (sky130A_mr.drc, one thread)
+     - 0 errors
+   * - DRC, Magic's full rules
+     - 0 errors
+   * - LVS (Magic and netgen)
+     - Match, 35 devices and 11 ports (43 devices as netgen counts them)
+   * - Extracted wiring capacitance (capacitance only)
+     - 408.2 fF in all. On signal nets: outp 15.7 fF, outn 16.4 fF,
+       left_gate 24.3 fF, right_gate 23.8 fF, left_drain 23.7 fF,
+       right_drain 23.5 fF
+   * - Area
+     - 5066 um^2
+
+Antenna and density rules were not run. Fourteen units side by side would
+add about 0.22 pF of this wiring to each summing node (outp and outn), which
+the level above must count in the summing-node capacitance.
+
+Third harmonic
+~~~~~~~~~~~~~~
+
+The unit's own row holds the third harmonic of its differential output current
+to at most -60 dBc with the gate swing that a 200 mVpp echo gives. The
+testbench (benches/gm_unit_alone.sp) first runs the echo path (200 Ohm
+source, lattice, follower and quadrature network, all schematic) in AC at
+5 MHz with VT at 0 V and at VDD, and takes the largest differential swing of
+the I and Q lines. It then drives the unit with a clean sine of that swing on
+the follower's output level, through 1.2 kOhm per side (the quadrature
+resistors), so that the harmonic is the unit's own. The I and Q lines carry no
+unit in that AC run, so the swing is a few percent larger than in the channel,
+where seven units load each pair of lines. The unit is on, straight
+and then crossed, and its outputs feed the summing amplifier (ota, sumloop and
+feedback as schematics, the rated load) through a 0 V probe each. The
+harmonic is taken over four 5 MHz periods from 0.6 us by
+measure/gm_unit_alone.py, and the worse of the two polarities is the figure.
+Every operating point converges by Newton, with no gmin stepping, at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 24 24
+
+   * - Corner
+     - Gate swing (mVpp)
+     - Current (uA peak)
+     - HD3, extracted (dBc)
+     - HD3, schematic (dBc)
+   * - tt
+     - 109.9
+     - 17.8
+     - -72.1
+     - -72.3
+   * - ss_cold
+     - 114.2
+     - 16.2
+     - -61.7
+     - -61.8
+   * - ff_cold
+     - 133.4
+     - 26.0
+     - -66.2
+     - -66.3
+
+The extracted column is the signoff run above. The schematic column comes from
+``signoff sim signoff/gm_unit.toml gm_unit_alone --corner CORNER --samples 0
+--schematic``. The same bench on the schematic at the other two locked corners,
+run from a copy of the configuration that lists all five, gave -69.8 dBc at
+ss_hot (116.6 mVpp) and -84.4 dBc at ff_hot (128.9 mVpp), so ss_cold and
+ff_cold are the configuration's corners besides tt. Straight and crossed
+differ by less than 0.01 dB at every corner.
+
+The row has no mismatch samples. A run with five fixed-seed samples at ss_cold
+on the extracted unit (``signoff sim signoff/gm_unit.toml gm_unit_alone
+--corner ss_cold --samples 5``, every block of the testbench drawing its own
+mismatch) gave -68.6 to -57.4 dBc, and two samples missed -60 dBc (-59.1 and
+-57.4). The sample at -57.4 dBc also had the lowest output current (15.3 uA
+against 16.2 uA nominal).
 
 Wake-up
 -------

@@ -11,7 +11,9 @@ stretch rows on a copy of the finished channel, and 25 to 28 from a reading of
 the plan's revision for linearity and noise and of its next drawn blocks, with
 no circuit simulated. Findings 29 to 33 come from a rerun of CI in a clean
 clone, runs on a copy and a reading of the netlists after the revision landed.
-The plan carries each fix. No limit was eased. The last column names the bench
+Findings 34 to 37 come from drawing the lattice, the quadrature network and
+the unit, from their own configurations, and from a run of the coverage bench
+on their extracted netlists. The plan carries each fix. No limit was eased. The last column names the bench
 or run that covers the case, and a run listed in ``signoff/pending`` still
 misses its figure.
 
@@ -261,8 +263,8 @@ misses its figure.
        layout, sixteen 25.45 um units in each lattice cross arm (21.04 pF)
        and quadrature units of one size.
      - lattice and coverage benches on the rewritten schematics; LVS of each
-       drawn cell. The lattice, quadrature network and unit are not drawn
-       yet, so only the OTA's LVS runs today.
+       drawn cell in signoff/lattice.toml, quadrature.toml, gm_unit.toml and
+       ota.toml
    * - 27
      - With the muted units' tails switched off, the return sources have
        nothing to balance in mute, the summing-node loop loses its actuator,
@@ -369,3 +371,44 @@ misses its figure.
        and the unit's new structure.
      - model bench (model_phase at tt); the model's agreement at tt, ss_cold
        and ff_hot in the datasheet
+   * - 34
+     - The channel's benches on the extracted lattice, quadrature network and
+       units run far slower. Coverage at tt without mismatch took 223 s with
+       all three extracted against 62 s on their schematics (126 s with the
+       lattice alone extracted, 191 s with the units alone, those two run
+       side by side). Magic extracts every finger of a multi-finger device as
+       a device of its own, so each unit holds 79 devices against 35 in its
+       schematic, fourteen times over, and each lattice gate feed is 31
+       resistor bars. CI would run far past 30 minutes.
+     - serious (CI aim)
+     - None yet. signoff/rotator.toml keeps the three cells' schematics, and
+       signoff/pending lists the extracted channel. Drawing each gate feed as
+       one serpentine device and finding the benches' time are left.
+     - coverage at tt, schematic and extracted (signoff sim, 2026-12-21)
+   * - 35
+     - Magic's extraction puts 57 fF (25.45 um lattice unit) to 72 fF
+       (28.64 um quadrature unit) between each MIM unit's own plates, 4.4% of
+       the unit, because it counts the overlap of metal4 with the unit's
+       metal3 bottom plate as wiring. It lowers the RC-CR centre frequency by
+       4.4% and moves the quadrature row by about 0.36 dB. Whether this
+       counts the kit's MIM model twice was not checked.
+     - margin (rows met)
+     - None. The cells' rows carry it, and the channel will once the cells
+       are simulated extracted there.
+     - quadrature_alone and lattice_alone benches on the extracted cells
+   * - 36
+     - The unit's third harmonic with mismatch. Five fixed-seed samples of the
+       extracted unit at ss_cold gave -68.6 to -57.4 dBc, and two missed
+       -60 dBc (-59.1 and -57.4). The unit's row, as planned, runs no
+       samples and was met at -61.7 dBc.
+     - margin (the row has no samples; the channel's hd3 stretch row was
+       met at -60.1 dBc at worst)
+     - None yet.
+     - gm_unit_alone at ss_cold with five samples (signoff sim, 2026-12-21)
+   * - 37
+     - Each drawn unit adds about 16 fF of wiring on each output, so fourteen
+       units side by side add about 0.22 pF to each summing node, against the
+       0.1 pF wiring share of the summing-node budget.
+     - minor until the level above is drawn
+     - The level above counts it, and the stability rows are rerun with it.
+     - gm_unit extraction (signoff/gm_unit.toml)

@@ -484,3 +484,98 @@ ngspice notes inside the block runs' logs
    ngspice now runs under stdbuf -oL with stdout in the log and stderr in a
    file of its own, and a test checks it with a stand-in ngspice that writes a
    note in the middle of a tagged line.
+
+Lattice layout: arm drops against the capacitor via stacks
+   The first layout had three metal3 spacing errors in the kit's KLayout deck
+   (m3.2) and 22 in Magic's full rules (met3.2). Each resistor head reaches
+   its track on a metal3 drop, and each bootstrap capacitor's bottom plate
+   lands on its track through a via stack with a metal3 pad. With the
+   resistor row centred, drops of segments n1 and n6 passed 0.035 um from
+   pads of the third and fourth shunts' capacitors. The resistor row now sits
+   2.2 um right of centre, where no drop centre comes within 0.78 um of a pad
+   centre.
+
+Lattice layout: shunt diffusion too far from a substrate tap
+   Magic's full rules reported 60 latch-up errors (LU.2) on the far ends of
+   the shunt fingers. With the guard ring 2 um from each shunt row, the far
+   end of a 13 um finger lay 15.4 um from the nearest tap. The ring now runs
+   1 um from each row, which puts every point of a finger within 14.5 um.
+
+Lattice layout: phase range of zero on the lattice bench
+   The first lattice_alone deck printed a range of 0 deg in every run. It
+   gathered the phases as a word list for ``compose``, and a list of
+   negative numbers such as ``-2.21 -1.98`` is read as one subtraction, so
+   the vector held a single value. Each phase is now written in parentheses,
+   and the deck on the schematic gives the main lattice bench's figures to
+   0.01 deg (86.13 deg at ss_hot and 0.60 V).
+
+Quadrature layout: open dummy bottom plates
+   The first layout left the bottom plates of all ten dummy MIM units on
+   nets of their own, and LVS found ten unmatched bottom-plate nets. The metal4
+   stub from each dummy's strip to its outer metal5 track was drawn towards
+   the wrong side of the track, so it stopped about 0.1 um short of the
+   via4. The stub now ends past the via on the outer side.
+
+Quadrature layout: operating points in gmin stepping
+   The first deck of the balance bench fell back to dynamic gmin stepping at
+   four of its six operating points at tt. The deck now sets Newton guesses on the
+   reference lines, preturn, the replica drains, and each transconductor
+   unit's drains and control complements (on_b from its state, pol_b at
+   VDD). Every operating point then converged directly at all five locked
+   corners on the schematic and in all 30 runs of the sign-off.
+
+Quadrature layout: amplitudes lost across a reset
+   ngspice keeps each analysis in its own plot, so after ``reset`` and a new
+   ``ac`` the vectors of the previous state could no longer be read, and the
+   final comparison failed with "RHS invalid". Each state's amplitude is now
+   copied into a control variable before the next state is set.
+
+Quadrature layout: mismatch run at the typical corner only
+   With ``samples`` and no ``corners`` list, the row ran its ten mismatch
+   samples at tt alone, and the run noted that no corner had set the
+   resistor or capacitor corner. The row now names tt, ss_hot and ff_cold,
+   and every sample runs at each of them.
+
+Unit layout: resistor ring too close
+   The first layout gave 59 poly.9 errors in Magic's full rules (poly resistor
+   to diffusion under 0.48 um) and none in the KLayout deck. The resistor
+   ring's right side lay 0.39 um from the outer pair degeneration resistor.
+   The ring now ends 1.5 um beyond the last resistor, as it starts 1.5 um
+   before the first.
+
+Unit layout: worst-case gate swing at every corner
+   The first testbench drove the unit at every corner with 130 mVpp, rounded
+   up from the largest I line swing that an AC run of the echo path found for
+   a 200 mVpp echo over the locked corners (128 mVpp at ff_cold, with one unit
+   on the I lines). At ss_cold that gave -58.2 dBc against -60. A
+   200 mVpp echo gives only 114 mVpp at ss_cold, so the testbench now runs the
+   echo path in AC at each corner and drives the unit with that corner's
+   largest I or Q swing, which gives -61.8 dBc on the schematic.
+
+Unit layout: newton at ss_cold
+   With operating-point guesses taken as fractions of the supply from the
+   typical corner, every operating point at ss_cold fell into gmin stepping.
+   Runs on copies of the deck showed that the unit alone and the summing
+   amplifier alone both converged, and that guesses for the reference core,
+   the OTA's inner nodes and the top-level nets were needed together. Each
+   guess now follows the kind of node it is (a gate-source drop below vdd, a
+   fraction of vdd for a common mode, a fixed level for nbias), and every
+   operating point at all five locked corners converges by Newton.
+
+Unit layout: transient window
+   A transient that started saving at the window's start wrote its first
+   point 12 ps late, and the post script refused the window as outside the
+   run. The transient now saves from 10 ns before the window.
+
+Channel benches on the extracted cells
+   With the lattice, the quadrature network and the unit given their layout
+   keys in signoff/rotator.toml, coverage at tt without mismatch took 223 s
+   against 62 s on their schematics. The lattice alone extracted took 126 s
+   and the units alone 191 s. Magic extracts each finger of a multi-finger
+   device as a device of its own, so every unit holds 79 devices against 35
+   in its schematic, fourteen times over, and every lattice gate feed is 31
+   separate resistor bars. Coverage alone runs 50 times in CI, so CI would
+   run far past 30 minutes. The keys were taken out again, and the channel
+   still simulates the three cells' schematics. Gate feeds drawn as one
+   serpentine device each, and time found in the benches, are the next
+   steps.

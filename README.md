@@ -10,7 +10,10 @@ beta-multiplier reference biases the channel, PD powers it down, and a
 SystemVerilog sequencer raises READY after wake-up. Every analog block is
 hand-written SPICE on the kit's devices. The OTA with its output common-mode
 loop is also drawn, by a Magic Tcl script from the kit's device generators,
-and every bench that holds it simulates its extracted netlist. The sequencer
+and every bench that holds it simulates its extracted netlist. The lattice,
+the quadrature network and the transconductor unit are drawn the same way and
+signed off extracted on benches of their own, while the channel's benches
+still simulate their schematics (signoff/pending, extracted_channel). The sequencer
 is synthesised onto sky130_fd_sc_hd and simulated at transistor level, and
 routed by the kit's stock OpenROAD flow. A real-number SystemVerilog model of
 the macro, with its parameters from block runs, serves chip simulations. The
@@ -121,13 +124,13 @@ worst crossing of each row.
 | Command | What it does |
 |---|---|
 | `make rotate` | Synthesises the sequencer, writes its transistor netlist, draws the OTA, and runs the main bench (the whole channel with the sequencer, eight states at mid VT) at the typical corner |
-| `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/, then prints signoff/pending. This is what `.ci/run` calls |
+| `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/, side by side on eight cores, then prints signoff/pending. This is what `.ci/run` calls |
 
 `make model` writes the real-number model's parameter file at tt into
 build/model/rotator.tt.params and compares the model with the transistors,
 `make logic` runs the sequencer's bench and reset test, and `make flow` routes
 the sequencer. `make sim BENCH=coverage CORNER=ss_hot SAMPLES=10` runs any bench at any corner,
-`make layout` draws the OTA into build/gds/ota.gds, `make plots` redraws the
+`make layout` draws the four drawn cells into build/gds, `make plots` redraws the
 datasheet's curves from typical-corner runs and the layout plot, and
 `make crossings` runs each short bench at the fourteen crossed corners of
 benches/crossed.toml (about 61 core-minutes, 14 minutes with `make -j6`,
@@ -164,7 +167,7 @@ other tools are present.
 | Folder | Contents |
 |---|---|
 | spice/ | One leaf block a file (bias, lattice, follower, quadrature, gm_unit, decoder, ota, sumloop, feedback) and the parents transconductor, frontend, rotator_core and rotator |
-| layout/ | The Magic Tcl script that draws the OTA |
+| layout/ | One Magic Tcl script for each drawn cell: ota, lattice, quadrature and gm_unit |
 | rtl/ | The wake-up sequencer |
 | model/ | The real-number SystemVerilog model, its parameter script, the block decks that script runs, and a VT-step deck of the channel that `python3 measure/vt_step.py` runs by hand to check the model's VT lag |
 | flow/ | The OpenROAD flow configuration, constraints and script for the sequencer |
@@ -172,5 +175,5 @@ other tools are present.
 | benches/ | One ngspice deck a bench, named as the figures' prefix, with the source and load fixture, the Newton starting points (nodeset.spice, nodeset_flat.spice, nodeset_chip.spice, and guesses.ctl and guesses_flat.ctl, which take them from a deck's first operating point), the mid-VT search that several decks source (midvt.ctl), the crossed corners (crossed.toml), the settling benches outside CI (settling.toml), and the SystemVerilog testbenches of the model, the four-channel array and the sequencer |
 | measure/ | Post scripts for the phase fit, gap, spread, loop margins, bandwidth, harmonics and settling, the commands of the model, logic and flow benches, and the array steering study (array_table.py, steering.py) |
 | tests/ | Tests of the measurements, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| signoff/ | The channel's configuration (kind models), the OTA's (kind analog), the locked limits and the pending list |
+| signoff/ | The channel's configuration (kind models), one of kind analog for each drawn cell (ota, lattice, quadrature, gm_unit), the locked limits and the pending list |
 | doc/ | Datasheet, design review table, design failures and the datasheet's plots |

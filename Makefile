@@ -136,18 +136,21 @@ build/array/echo.txt: build/array/steering.txt build/array/params-tt.txt benches
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, each in its own run folder, the channel's long one first
-SIGNOFF_RUNS := signoff-rotator $(filter-out signoff-rotator,$(patsubst signoff/%.toml,signoff-%,$(CONFIGS)))
+# every configuration, each in its own run folder
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+CELL_RUNS := $(filter-out signoff-rotator,$(SIGNOFF_RUNS))
 .PHONY: $(SIGNOFF_RUNS)
 
 signoff: $(SIGNOFF_RUNS)
 
+# signoff's own commands (the flow, a fault's build) must not join this make's job server
 $(SIGNOFF_RUNS): signoff-%: all layout
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
-# the tests and the drawn cells' short runs fill the cores that the channel's last long runs leave idle
+# the drawn cells side by side, then the channel with the tests beside it on one core
 check: all layout
-	$(MAKE) -j8 --output-sync=target test $(SIGNOFF_RUNS)
+	$(MAKE) -j4 --output-sync=target $(CELL_RUNS)
+	$(MAKE) -j2 --output-sync=target test signoff-rotator
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 
@@ -171,8 +174,12 @@ build/plotenv/bin/python: requirements-plots.txt
 DRAWN := ota lattice quadrature gm_unit
 layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
+# magic's log goes beside the GDS and is printed only on failure
 build/gds/%.gds: layout/%.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
+	@mkdir -p build/gds
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl \
+	  < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 clean:
 	rm -rf build

@@ -131,16 +131,30 @@ def icarus(folder, parameter_file, name, arguments, bench="model_phase_tb"):
 def measure(folder):
     header, netlist = params.corner_files()
     parameter_file = folder / "rotator.params"
-    values, table = params.parameters(folder, header, netlist)
-    params.write(parameter_file, values, table, params.corner_name())
 
-    transistors = channel(channel_runs(folder, header, netlist))
-    compile_model(folder)
+    # the channel's runs need no parameter, so they go beside the block runs
+    with ThreadPoolExecutor(1) as pool:
+        channel_log = pool.submit(channel_runs, folder, header, netlist)
+        values, table = params.parameters(folder, header, netlist)
+        params.write(parameter_file, values, table, params.corner_name())
+        compile_model(folder)
+        compile_model(folder, "model_vt_step_tb")
+        transistors = channel(channel_log.result())
+
+    # every model run side by side, the table's last point being VDD
+    vt_mid, supply = transistors[0.5][0], table[-1][0]
+    runs = [(f"model{suffix}", [f"+vt={transistors[share][0]:.6f}"], "model_phase_tb") for share, suffix in SHARES.items()]
+    runs += [(name, [f"+from={low:.6f}", f"+to={high:.6f}"], "model_vt_step_tb")
+             for name, low, high in (("settle_zero_to_mid_us", 0.0, vt_mid), ("settle_mid_to_vdd_us", vt_mid, supply))]
+    with ThreadPoolExecutor(len(runs)) as pool:
+        results = dict(zip([name for name, _, _ in runs],
+                           pool.map(lambda run: icarus(folder, parameter_file, *run), runs)))
+
     lines = ["share vt state channel_deg model_deg channel_db model_db"]
     figures = {}
     for share, suffix in SHARES.items():
         tuning, theirs = transistors[share]
-        mine = model_states(icarus(folder, parameter_file, f"model{suffix}", [f"+vt={tuning:.6f}"]))
+        mine = model_states(results[f"model{suffix}"])
         lines += [f"{share} {tuning:.5f} {state} {their[0]:.4f} {my[0]:.4f} {their[1]:.4f} {my[1]:.4f}"
                   for state, (their, my) in enumerate(zip(theirs, mine))]
         figures[f"vt{suffix or '_mid'}"] = tuning
@@ -148,12 +162,9 @@ def measure(folder):
         figures[f"gain_error{suffix}_db"] = worst_gain_error([gain for _, gain in mine], [gain for _, gain in theirs])
     (folder / "comparison.txt").write_text("\n".join(lines) + "\n")
 
-    # the model's own settling after VT steps in state 1000, the table's last point being VDD
-    compile_model(folder, "model_vt_step_tb")
-    vt_mid, supply = transistors[0.5][0], table[-1][0]
-    for name, low, high in (("settle_zero_to_mid_us", 0.0, vt_mid), ("settle_mid_to_vdd_us", vt_mid, supply)):
-        run = icarus(folder, parameter_file, name, [f"+from={low:.6f}", f"+to={high:.6f}"], "model_vt_step_tb")
-        figures[name] = settle_time(run) * 1e6
+    # the model's own settling after VT steps in state 1000
+    for name in ("settle_zero_to_mid_us", "settle_mid_to_vdd_us"):
+        figures[name] = settle_time(results[name]) * 1e6
     figures["gate_lag_mid_us"] = float(np.interp(vt_mid, [row[0] for row in table], [row[-1] for row in table])) * 1e6
 
     for name in ("vt_mid", "phase_error_deg", "gain_error_db", "vt_quarter", "phase_error_quarter_deg",

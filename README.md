@@ -124,7 +124,7 @@ worst crossing of each row.
 | Command | What it does |
 |---|---|
 | `make rotate` | Synthesises the sequencer, writes its transistor netlist, draws the OTA, and runs the main bench (the whole channel with the sequencer, eight states at mid VT) at the typical corner |
-| `make check` | Runs the measurement tests and `signoff run` on every configuration in signoff/, side by side on eight cores, then prints signoff/pending. This is what `.ci/run` calls |
+| `make check` | Runs `signoff run` on every configuration in signoff/ (the drawn cells side by side, then the channel with the measurement tests beside it), then prints signoff/pending. This is what `.ci/run` calls |
 
 `make model` writes the real-number model's parameter file at tt into
 build/model/rotator.tt.params and compares the model with the transistors,

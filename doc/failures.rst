@@ -579,3 +579,16 @@ Channel benches on the extracted cells
    still simulates the three cells' schematics. Gate feeds drawn as one
    serpentine device each, and time found in the benches, are the next
    steps.
+
+CI time with the drawn cells' configurations
+   The first CI run with the lattice's, quadrature network's and unit's
+   configurations started every configuration and the tests at once under
+   make -j8. It took 1923 s and failed. The cells' runs, each on eight cores,
+   and the tests took cores from the channel's rotate runs, which then took
+   550 s on average instead of 270 to 330 s, and the flow's make joined this
+   make's job server and stopped on a missing floorplan target. make check now
+   runs the four cells' configurations side by side first, and then the
+   channel with the tests beside it on one core. signoff runs without the
+   job server's variables, and the model bench runs the channel's AC runs
+   beside its block runs and its five Icarus runs side by side (49 s instead
+   of 102 s, the same figures). CI on commit 6fd19c4 then took 1662 s.

@@ -34,7 +34,7 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below but the array steering line comes from the `signoff run` of signoff/rotator.toml that
-`.ci/run` made on 2026-12-21 in a clean clone (commit 0374f1b) with an empty
+`.ci/run` made on 2026-12-21 in a clean clone (commit 6fd19c4) with an empty
 HOME. In every bench that holds the OTA, the OTA was simulated from the
 netlist extracted from its drawn layout (capacitance only), and every other
 block from its schematic. The lattice and start-up benches hold no OTA, so
@@ -44,12 +44,12 @@ the kit's stock OpenROAD flow. The verdict was SIGNOFF PASS: every locked row
 was met at every corner and sample. Of the two stretch rows, which gate
 nothing, HD3 was met in every case and noise was missed (signoff/pending
 lists it). The typical column is the range over the typical-corner samples,
-or the one typical run where a row has no samples. That CI run took 1595 s
-of wall time on 8 cores with nothing else running, within the 30-minute aim.
-A later clean-clone run on commit 74dc4d7, after the Newton guesses were
-moved into sourced fragments, gave the same table to every digit and took
-1743 s with the same runs and the same steppings; the 148 s between the two
-was not traced.
+or the one typical run where a row has no samples. That CI run took 1662 s
+of wall time on 8 cores with nothing else running, within the 30-minute aim,
+and ran the four drawn cells' configurations besides. Its table is the same
+to every digit shown as that of the earlier clean-clone runs on commits
+0374f1b (1595 s) and 74dc4d7 (1743 s), which ran the OTA's configuration
+only; the 148 s between those two was not traced.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -94,6 +94,19 @@ LVS. Its own row, the differential margin of the extracted OTA alone with its
 feedback network, the rated load, 0.5 pF on each summing node and a fixed
 bias from the bench, was 83.3 deg at tt, 95.1 deg at ss_cold and 72.0 deg at
 ff_hot, against the specification's 60 deg.
+
+The lattice, the quadrature network and the transconductor unit are drawn
+too, each with its own configuration of kind analog, and all three ended
+SIGNOFF PASS in the same CI run, with no error in either DRC deck and an LVS
+match. Their own rows, on the extracted cell with its neighbours as
+schematics, were met at worst as follows. The channel's benches still
+simulate these three cells' schematics (signoff/pending, extracted_channel).
+
+| Cell | Size | Extracted wiring | Own row | Limit | Worst | Where |
+|---|---|---|---|---|---|---|
+| lattice | 506.6 x 115.9 um (58,709 um^2) | 3428 fF | phase range with source and follower, vicm 0.50 and 0.60 V | at least 60 deg | 85.4 deg | ss_hot, 0.60 V |
+| quadrature | 385.4 x 192.1 um (74,047 um^2) | 4391 fF | I and Q amplitude difference at 5 MHz, ten mismatch samples | at most 3 dB | 2.73 dB | ss_hot, sample 3 |
+| gm_unit | 76.3 x 66.4 um (5066 um^2) | 408 fF | HD3 of the unit's output current at the gate swing of a 200 mVpp echo | at most -60 dBc | -61.7 dBc | ss_cold |
 
 The four planted faults were caught in the same run: the Miller capacitors
 drawn a tenth of their area by the layout script fail LVS of the OTA, a

@@ -576,9 +576,17 @@ Channel benches on the extracted cells
    in its schematic, fourteen times over, and every lattice gate feed is 31
    separate resistor bars. Coverage alone runs 50 times in CI, so CI would
    run far past 30 minutes. The keys were taken out again, and the channel
-   still simulates the three cells' schematics. Gate feeds drawn as one
-   serpentine device each, and time found in the benches, are the next
-   steps.
+   still simulates the three cells' schematics. On a copy of that coverage
+   run, Magic's netlist of the three cells was rewritten with each device's
+   parallel fingers as one device (summed width, nf the finger count) and
+   with the dummies whose terminals share one net left out, every
+   capacitor kept. Run side by side with the unchanged copy it took 136 s
+   against 456 s, and its phases and gains differed by at most 0.05 degree
+   and 0.02 dB. signoff accepts a cell's own extracted netlist
+   (``extracted`` in its [[cell]] entry) when it matches the schematic and
+   holds at least half of Magic's capacitance, so such a netlist, written
+   by a tested script from Magic's, is the next step, with the time it
+   leaves measured in CI.
 
 CI time with the drawn cells' configurations
    The first CI run with the lattice's, quadrature network's and unit's

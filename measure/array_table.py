@@ -2,16 +2,15 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from phase import MeasureError, fit, read_table, wrap
+from model import compile_model, icarus
+from phase import MeasureError, fit, wrap
 
-ROOT = Path(__file__).resolve().parents[1]
 BENCH = "model_phase_tb"
 FREQUENCY = 5e6
 STATES = 8
@@ -56,26 +55,10 @@ def states(run):
     return found
 
 
-def compile_bench(folder):
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / f"{BENCH}.vvp"), str(ROOT / "model" / "rotator.sv"),
-                            str(ROOT / "rtl" / "sequencer.sv"), str(ROOT / "benches" / f"{BENCH}.sv")],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog: {build.stderr.strip()}")
-
-
 def point(folder, parameter_file, code, vdd):
-    """One model run at a code, in a folder of its own."""
-    place = folder / f"code{round(2 * code):03d}"
-    place.mkdir(exist_ok=True)
-    output = place / "run.txt"
-    run = subprocess.run(["vvp", "-n", str(folder / f"{BENCH}.vvp"), f"+params={parameter_file}",
-                          f"+vt={code / FULL_SCALE * vdd:.6f}", f"+out={output}"],
-                         capture_output=True, text=True)
-    (place / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise MeasureError(f"the model run at code {code} failed, see {place / 'run.log'}")
-    return states(read_table(output))
+    """Each state's (phase, gain) from one model run at a code."""
+    run = icarus(folder, parameter_file, f"code{round(2 * code):03d}", [f"+vt={code / FULL_SCALE * vdd:.6f}"], BENCH)
+    return states(run)
 
 
 def moved(before, after):
@@ -96,7 +79,7 @@ def refine(coarse):
 def build(parameter_file, corner, folder, jobs):
     vdd = supply(parameter_file)
     folder.mkdir(parents=True, exist_ok=True)
-    compile_bench(folder)
+    compile_model(folder, BENCH)
 
     def sweep(codes):
         with ThreadPoolExecutor(jobs) as pool:

@@ -4,7 +4,6 @@ import argparse
 import itertools
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -12,9 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from phase import NUMBER, MeasureError, fit, read_table
-
-ROOT = Path(__file__).resolve().parents[1]
+from model import compile_model, icarus
+from phase import NUMBER, MeasureError, fit
 
 # tissue at 5 MHz, half-wavelength pitch
 SPEED_M_S = 1540.0
@@ -178,22 +176,12 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
-def independent(tables):
-    """One VT per channel: settings at each target from the typical table, beams at every corner."""
-    settings = {target: choose(tables["tt"], target) for target in TARGETS}
-    beams = {corner: {target: beam(weights_of(table, settings[target])) for target in TARGETS}
-             for corner, table in tables.items()}
-    return settings, beams
-
-
 def newton_peak(coupling, iterations=4):
     """Main-lobe x = k d sin(angle) of |sum w_m exp(j m x)|^2 = const + 2 Re sum_k c_k exp(j k x), from c_1's phase."""
     x = -np.angle(coupling[0])
     for _ in range(iterations):
         turn = np.exp(1j * x)
-        terms = [coupling[0] * turn]
-        for c in coupling[1:]:
-            terms.append(c * turn ** (len(terms) + 1))
+        terms = [c * turn ** (k + 1) for k, c in enumerate(coupling)]
         slope = -2 * sum((k + 1) * term.imag for k, term in enumerate(terms))
         bend = -2 * sum((k + 1) ** 2 * term.real for k, term in enumerate(terms))
         x = np.where(bend < 0, x - slope / np.where(bend < 0, bend, -1), np.nan)
@@ -386,28 +374,19 @@ def echo(folder, parameter_file):
     table = read(folder / "table-tt.txt")
     if not Path(parameter_file).is_file():
         raise MeasureError(f"{parameter_file} is missing")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / f"{ECHO_BENCH}.vvp"),
-                            str(ROOT / "model" / "rotator.sv"), str(ROOT / "rtl" / "sequencer.sv"),
-                            str(ROOT / "benches" / f"{ECHO_BENCH}.sv")], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog: {build.stderr.strip()}")
+    compile_model(folder, ECHO_BENCH)
     lines = ["target arrival states codes time_domain array_factor difference agrees"]
     misses = 0
     for target, arrivals in ECHO_CASES:
         settings = choose(table, target)
         weights = weights_of(table, settings)
-        arguments = [f"+params={Path(parameter_file).resolve()}"]
+        arguments = []
         for channel, (state, code) in enumerate(settings):
             arguments += [f"+state{channel}={state}", f"+vt{channel}={code / FULL_SCALE * table.vdd:.6f}"]
         for arrival in arrivals:
-            place = folder / f"echo_{target}_{arrival}"
-            place.mkdir(exist_ok=True)
-            run = subprocess.run(["vvp", "-n", str(folder / f"{ECHO_BENCH}.vvp"), *arguments, f"+arrival={arrival}",
-                                  f"+out={place / 'run.txt'}"], capture_output=True, text=True)
-            (place / "run.log").write_text(run.stdout + run.stderr)
-            if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-                raise MeasureError(f"the echo run failed, see {place / 'run.log'}")
-            measured = echo_amplitude(read_table(place / "run.txt"))
+            run = icarus(folder, Path(parameter_file).resolve(), f"echo_{target}_{arrival}",
+                         [*arguments, f"+arrival={arrival}"], ECHO_BENCH)
+            measured = echo_amplitude(run)
             expected = abs(array_factor(weights, [arrival])[0])
             difference = (measured - expected) / np.abs(weights).sum()
             agrees = abs(difference) <= ECHO_TOLERANCE

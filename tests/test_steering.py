@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +6,8 @@ import pytest
 
 import array_table
 import steering
-from phase import MeasureError, read_table
+from model import compile_model, icarus
+from phase import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "steering"
@@ -197,35 +197,28 @@ def test_echo_amplitude_of_a_known_sum():
 
 def test_echo_bench_follows_the_array_factor(tmp_path):
     """Four model channels in states 0 to 3 at one code: the summed echo against the single channels' gains."""
-    array_table.compile_bench(tmp_path)
+    compile_model(tmp_path, array_table.BENCH)
+    compile_model(tmp_path, steering.ECHO_BENCH)
     vdd = array_table.supply(PARAMETERS)
     code = 180
     gains = [10 ** (gain / 20) * np.exp(1j * math.radians(phase))
              for phase, gain in array_table.point(tmp_path, PARAMETERS, code, vdd)[:4]]
-    bench = tmp_path / "echo.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(bench), str(ROOT / "model" / "rotator.sv"),
-                    str(ROOT / "rtl" / "sequencer.sv"), str(ROOT / "benches" / "array_echo_tb.sv")], check=True)
-    arguments = [f"+params={PARAMETERS}"]
+    arguments = []
     for channel in range(4):
         arguments += [f"+state{channel}={channel}", f"+vt{channel}={code / 255 * vdd:.6f}"]
     found = {}
     for arrival in (-14.5, 14.5):
-        out = tmp_path / f"echo{arrival}.txt"
-        subprocess.run(["vvp", "-n", str(bench), *arguments, f"+arrival={arrival}", f"+out={out}"], check=True,
-                       capture_output=True)
-        found[arrival] = steering.echo_amplitude(read_table(out))
+        run = icarus(tmp_path, PARAMETERS, f"echo{arrival}", [*arguments, f"+arrival={arrival}"], steering.ECHO_BENCH)
+        found[arrival] = steering.echo_amplitude(run)
         expected = abs(steering.array_factor(gains, [arrival])[0])
         assert found[arrival] == pytest.approx(expected, rel=0.01)
     assert abs(found[-14.5] - found[14.5]) > 0.2 * max(found.values())
 
 
 def test_echo_bench_without_settings_fails(tmp_path):
-    bench = tmp_path / "echo.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(bench), str(ROOT / "model" / "rotator.sv"),
-                    str(ROOT / "rtl" / "sequencer.sv"), str(ROOT / "benches" / "array_echo_tb.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", str(bench), f"+params={PARAMETERS}", "+arrival=0", f"+out={tmp_path / 'x.txt'}"],
-                         capture_output=True, text=True)
-    assert "FATAL" in run.stdout + run.stderr or run.returncode != 0
+    compile_model(tmp_path, steering.ECHO_BENCH)
+    with pytest.raises(MeasureError):
+        icarus(tmp_path, PARAMETERS, "unset", ["+arrival=0"], steering.ECHO_BENCH)
 
 
 def test_fixed_reference_scales_codes_and_holds_full_scale(tmp_path):

@@ -229,9 +229,9 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-21 in a clean clone (commit 6fd19c4), after the revision for
+made on 2026-12-21 in a clean clone (commit 231dab2), after the revision for
 linearity and noise and the power-down holds. That run ended SIGNOFF PASS and
-gave the same figures as the earlier run on commit 0374f1b. Of the two stretch rows,
+gave the same figures as the earlier runs on commits 0374f1b and 6fd19c4. Of the two stretch rows,
 which gate nothing, HD3 was met and noise was missed. The source column says whether
 the row's bench held the OTA extracted from its layout, with every other block
 from its schematic, or held schematic blocks only. Typical is the range over the
@@ -1101,7 +1101,7 @@ without mismatch and at 0.60 V input common mode, gave 86.1 deg at ss_hot,
 
 These figures come from ``signoff run signoff/lattice.toml --out
 build/signoff-lattice -j 2`` on commit 4fa7eea, which ended
-SIGNOFF PASS in 52 s of wall time on two cores. CI on commit 6fd19c4 ran the
+SIGNOFF PASS in 52 s of wall time on two cores. CI on commits 6fd19c4 and 231dab2 ran the
 same configuration, ended SIGNOFF PASS and gave the same worst figure
 (85.35 deg at ss_hot and 0.60 V), area and wiring capacitance. The same bench on the
 schematic (``signoff sim`` with ``--schematic``) gave 86.1 deg at ss_hot and
@@ -1258,7 +1258,7 @@ Checks and extraction
 
 ``signoff run signoff/quadrature.toml --out build/signoff-quadrature -j 2``
 was run at commit 95e6d66 and ended SIGNOFF PASS in 2 min 23 s
-of wall time on two cores. CI on commit 6fd19c4 ended SIGNOFF PASS on the same
+of wall time on two cores. CI on commits 6fd19c4 and 231dab2 ended SIGNOFF PASS on the same
 configuration with the same worst figure (2.726 dB at ss_hot, sample 3),
 area and wiring capacitance. The kit's KLayout deck and Magic's full rules
 found no error, and LVS matched 46 devices and 8 ports. Antenna and density
@@ -1450,7 +1450,7 @@ The checks below and the extracted figures of the third harmonic come from one
 run of ``signoff run signoff/gm_unit.toml
 --out build/signoff-gm_unit -j 2`` on the layout script, bench and
 configuration of commit 95ae7aa, which took 35 s of wall time on two cores
-and ended SIGNOFF PASS. CI on commit 6fd19c4 ended SIGNOFF PASS on the same
+and ended SIGNOFF PASS. CI on commits 6fd19c4 and 231dab2 ended SIGNOFF PASS on the same
 configuration with the same worst figure (-61.68 dBc at ss_cold), area and
 wiring capacitance.
 

@@ -599,4 +599,10 @@ CI time with the drawn cells' configurations
    channel with the tests beside it on one core. signoff runs without the
    job server's variables, and the model bench runs the channel's AC runs
    beside its block runs and its five Icarus runs side by side (49 s instead
-   of 102 s, the same figures). CI on commit 6fd19c4 then took 1662 s.
+   of 102 s, the same figures). CI on commit 6fd19c4 then took 1662 s. The
+   next clean-clone run, on commit 231dab2, made the same runs and took
+   1935 s, over the 30-minute aim. Every step was slower in it (the
+   quadrature network's DRC 83 s against 60 s, the channel's rows 1696 s
+   against 1462 s, rotate 395 s on average against about 280 s), so the
+   margin under 30 minutes is smaller than the run-to-run spread of this
+   machine. CI time stays in signoff/pending until it holds with room.

@@ -278,7 +278,7 @@ samples. Worst is over the five corners and their samples.
      - 37.6 MHz
      - ss_hot
      - OTA extracted
-   * - Differential loop phase margin
+   * - Differential loop phase margin, units' summing-node wiring not counted
      - 60 deg min
      - 75.0 to 77.8 deg
      - 74.7 deg
@@ -338,12 +338,21 @@ samples. Worst is over the five corners and their samples.
      - -60.1 dBc
      - ss_cold
      - OTA extracted
-   * - Model against the transistors, worst state at mid VT
+   * - Model against the transistors, worst state at mid VT, lattice,
+       quadrature network and units as schematics
      - 3 deg max
      - 0.046 deg
      -
      - tt
      - model and OTA extracted
+
+Every row holds the lattice, the quadrature network and the transconductor
+units as schematics. Against the channel with those three drawn cells
+extracted, the model's phase at tt and mid VT misses the 3 degree limit (see
+Agreement with the transistors), and the differential margin is lower, since
+the loop margins here count no wiring of the units on the summing nodes. No
+bench of the project simulates that channel yet, so neither statement comes
+from the run above (signoff/pending, extracted_channel).
 
 The sequencer's rows come from the same run.
 
@@ -1475,7 +1484,8 @@ wiring capacitance.
 
 Antenna and density rules were not run. Fourteen units side by side would
 add about 0.22 pF of this wiring to each summing node (outp and outn), which
-the level above must count in the summing-node capacitance.
+the level above must count in the summing-node capacitance. The channel's
+stability bench does not count it yet.
 
 Third harmonic
 ~~~~~~~~~~~~~~
@@ -1867,7 +1877,12 @@ points of that range. At each it takes every state's phase and gain at
 in Icarus at the same VT with a 200 mVpp echo, fits the last 5 MHz cycle of
 each state against the echo, and prints the worst phase and gain difference
 over the states. The model_phase row judges the phase at mid VT and tt, and
-no row judges the other figures. The tt, ss_cold and ff_hot rows below
+no row judges the other figures. The AC runs hold the lattice, the quadrature
+network and the transconductor units as schematics, from which the model's
+block runs also take its parameters. Against the channel with those three
+drawn cells extracted, the model's phase at tt and mid VT misses the 3 degree
+limit; no bench of the project runs that comparison yet (signoff/pending,
+extracted_channel). The tt, ss_cold and ff_hot rows below
 are from ``signoff sim signoff/rotator.toml model --corner C --samples 0`` on
 2026-12-20, and the ss_hot and ff_cold rows from the same bench as
 ``make -j5 array`` ran it on 2026-12-21 (commit 194d990), which gave the other

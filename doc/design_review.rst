@@ -13,7 +13,8 @@ no circuit simulated. Findings 29 to 33 come from a rerun of CI in a clean
 clone, runs on a copy and a reading of the netlists after the revision landed.
 Findings 34 to 37 come from drawing the lattice, the quadrature network and
 the unit, from their own configurations, and from a run of the coverage bench
-on their extracted netlists. The plan carries each fix. No limit was eased. The last column names the bench
+on their extracted netlists, and 38 from a comparison against the channel
+with those three cells extracted. The plan carries each fix. No limit was eased. The last column names the bench
 or run that covers the case, and a run listed in ``signoff/pending`` still
 misses its figure.
 
@@ -415,3 +416,10 @@ misses its figure.
      - minor until the level above is drawn
      - The level above counts it, and the stability rows are rerun with it.
      - gm_unit extraction (signoff/gm_unit.toml)
+   * - 38
+     - model_phase and pm_differential hold the three drawn cells as
+       schematics; with them extracted, the model misses 3 deg at tt and the
+       margin is lower.
+     - serious (model row)
+     - None yet; the documents say so.
+     - signoff/pending, extracted_channel

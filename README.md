@@ -63,7 +63,7 @@ configuration only.
 | gain_spread at 5 MHz over every state and VT point | at most 4 dB | 0.56 to 0.64 dB | 3.17 dB | ff_cold, sample 1 | extracted OTA | met |
 | lattice_range, input common mode 0.50 and 0.60 V | at least 60 deg | 98.5 to 101.7 deg | 86.1 deg | ss_hot, 0.60 V, sample 3 | schematic | met |
 | bandwidth, closed-loop -3 dB, states 1000, 1010 and mute | at least 30 MHz | 52.8 to 54.0 MHz | 37.6 MHz | ss_hot, sample 1 | extracted OTA | met |
-| pm_differential | at least 60 deg | 75.0 to 77.8 deg | 74.7 deg | ff_hot, sample 4 | extracted OTA | met |
+| pm_differential, units' summing-node wiring not counted | at least 60 deg | 75.0 to 77.8 deg | 74.7 deg | ff_hot, sample 4 | extracted OTA | met |
 | pm_common_mode, output common-mode loop | at least 55 deg | 76.5 to 77.0 deg | 75.1 deg | ff_cold, sample 4 | extracted OTA | met |
 | pm_summing_cm, summing-node common-mode loop | at least 55 deg | 87.6 to 87.9 deg | 87.1 deg | ff_cold, sample 4 | extracted OTA | met |
 | bias_startup, settling after PD release, a 10 us ramp and a dip to 0.9 V | at most 0.5 us | 0.11 to 0.12 us | 0.17 us | ss_cold, sample 4 | schematic | met |
@@ -71,7 +71,7 @@ configuration only.
 | wake_phase, phase 1 us after PD release against its final value, at mid VT | at most 2 deg | 0.10 to 0.11 deg | 0.35 deg | ss_hot, sample 5 | extracted OTA | met |
 | active_power, typical corner, state 1010 | at most 7 mW | 5.05 mW | | tt | extracted OTA | met |
 | pd_current, PD high and CLK running, ff_hot | at most 2 uA | | 0.98 uA | ff_hot, sample 4 | extracted OTA | met |
-| model_phase, model against the transistors, worst state at mid VT | at most 3 deg | 0.046 deg | | tt | model, extracted OTA | met |
+| model_phase, model against the transistors, worst state at mid VT, lattice, quadrature network and units as schematics | at most 3 deg | 0.046 deg | | tt | model, extracted OTA | met |
 | logic_bench, failed checks of the sequencer's bench and reset test | 0 | 0 | | | Icarus | met |
 | logic_checks, checks made | at least 1 | 261 | | | Icarus | met |
 | logic_reset, outputs unknown after reset, RTL and synthesised cells | 0 | 0 | | | Icarus | met |
@@ -81,6 +81,14 @@ configuration only.
 | input_noise at 5 MHz, estimated from .noise, worst of states 1000, 1010, 0010 and 1110 at mid VT and VT = VDD (stretch) | at most 10 nV/rtHz | 16.7 nV/rtHz | 20.6 nV/rtHz | ss_hot, state 1000, mid VT | extracted OTA | missed |
 | hd3 at 200 mVpp differential input, the same eight cases (stretch) | at most -50 dBc | -64.0 dBc | -60.1 dBc | ss_cold, state 1010, mid VT | extracted OTA | met |
 | array steering study, four channels at half-wavelength pitch, one VT per channel from an 8-bit DAC on VDD, settings from the tt table, worst pointing error over -60 to +60 deg (study, no row) | none | 0.02 deg | 9.6 deg | ss_cold, 55 deg target | model | printed |
+
+Every row holds the lattice, the quadrature network and the transconductor
+units as schematics, and the model takes its parameters from the same
+schematics. Against the channel with those three drawn cells extracted, the
+model's phase at tt and mid VT misses the 3 degree limit, and the
+differential margin, which here counts no wiring of the units on the summing
+nodes, is lower. No bench of the project simulates that channel yet, so
+neither statement comes from the CI run (signoff/pending, extracted_channel).
 
 The array steering line is a model figure from `make -j5 array` on
 2026-12-21 (commit a396bab, tables from a clean clone on commit 194d990), not

@@ -229,9 +229,9 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from the ``signoff run`` of signoff/rotator.toml that CI
-made on 2026-12-21 in a clean clone (commit 231dab2), after the revision for
+made on 2026-12-21 in a clean clone (commit 2183c7a), after the revision for
 linearity and noise and the power-down holds. That run ended SIGNOFF PASS and
-gave the same figures as the earlier runs on commits 0374f1b and 6fd19c4. Of the two stretch rows,
+gave the same figures as the earlier runs on commits 0374f1b, 6fd19c4 and 231dab2. Of the two stretch rows,
 which gate nothing, HD3 was met and noise was missed. The source column says whether
 the row's bench held the OTA extracted from its layout, with every other block
 from its schematic, or held schematic blocks only. Typical is the range over the

@@ -605,4 +605,7 @@ CI time with the drawn cells' configurations
    quadrature network's DRC 83 s against 60 s, the channel's rows 1696 s
    against 1462 s, rotate 395 s on average against about 280 s), so the
    margin under 30 minutes is smaller than the run-to-run spread of this
-   machine. CI time stays in signoff/pending until it holds with room.
+   machine. The same runs on commit 2183c7a took 1488 s (channel's rows
+   1270 s). The spread of these three runs, 447 s, is larger than the
+   312 s left under 30 minutes by the fastest, so CI time stays in
+   signoff/pending until it holds with room.

@@ -34,7 +34,7 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every figure below but the array steering line comes from the `signoff run` of signoff/rotator.toml that
-`.ci/run` made on 2026-12-21 in a clean clone (commit 231dab2) with an empty
+`.ci/run` made on 2026-12-21 in a clean clone (commit 2183c7a) with an empty
 HOME. In every bench that holds the OTA, the OTA was simulated from the
 netlist extracted from its drawn layout (capacitance only), and every other
 block from its schematic. The lattice and start-up benches hold no OTA, so
@@ -45,15 +45,14 @@ was met at every corner and sample. Of the two stretch rows, which gate
 nothing, HD3 was met in every case and noise was missed (signoff/pending
 lists it). The typical column is the range over the typical-corner samples,
 or the one typical run where a row has no samples. That CI run, which also
-ran the four drawn cells' configurations, took 1935 s of wall time on 8 cores
-with nothing else of this project running, over the 30-minute aim
-(signoff/pending, ci_wall_time). The same checks on commit 6fd19c4, an hour
-earlier, took 1662 s. Between the two every step ran slower with the same
-runs (the quadrature network's DRC 60 and 83 s, the channel's rows 1462 and
-1696 s), and the cause on the machine was not traced. The table is the same
-to every digit shown in both runs and in the earlier clean-clone runs on
-commits 0374f1b (1595 s) and 74dc4d7 (1743 s), which ran the OTA's
-configuration only.
+ran the four drawn cells' configurations, took 1488 s of wall time on 8 cores
+with nothing else of this project running. The same checks took 1662 s on
+commit 6fd19c4 and 1935 s, over the 30-minute aim, on commit 231dab2, with
+every step slower in the slowest run (the channel's rows 1270, 1462 and
+1696 s); the cause on the machine was not traced (signoff/pending,
+ci_wall_time). The table is the same to every digit shown in these three
+runs and in the earlier clean-clone runs on commits 0374f1b (1595 s) and
+74dc4d7 (1743 s), which ran the OTA's configuration only.
 
 | Row | Limit | Typical | Worst over corners and samples | Where | Source | Status |
 |---|---|---|---|---|---|---|

@@ -346,13 +346,11 @@ samples. Worst is over the five corners and their samples.
      - tt
      - model and OTA extracted
 
-Every row holds the lattice, the quadrature network and the transconductor
-units as schematics. Against the channel with those three drawn cells
-extracted, the model's phase at tt and mid VT misses the 3 degree limit (see
-Agreement with the transistors), and the differential margin is lower, since
-the loop margins here count no wiring of the units on the summing nodes. No
-bench of the project simulates that channel yet, so neither statement comes
-from the run above (signoff/pending, extracted_channel).
+With the lattice, the quadrature network and the units extracted from their
+drawn layouts, the model misses its row (see Agreement with the transistors)
+and the differential margin is lower. No bench of the project simulates that
+channel yet, so neither statement comes from the run above (signoff/pending,
+extracted_channel).
 
 The sequencer's rows come from the same run.
 

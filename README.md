@@ -81,13 +81,12 @@ runs and in the earlier clean-clone runs on commits 0374f1b (1595 s) and
 | hd3 at 200 mVpp differential input, the same eight cases (stretch) | at most -50 dBc | -64.0 dBc | -60.1 dBc | ss_cold, state 1010, mid VT | extracted OTA | met |
 | array steering study, four channels at half-wavelength pitch, one VT per channel from an 8-bit DAC on VDD, settings from the tt table, worst pointing error over -60 to +60 deg (study, no row) | none | 0.02 deg | 9.6 deg | ss_cold, 55 deg target | model | printed |
 
-Every row holds the lattice, the quadrature network and the transconductor
-units as schematics, and the model takes its parameters from the same
-schematics. Against the channel with those three drawn cells extracted, the
-model's phase at tt and mid VT misses the 3 degree limit, and the
-differential margin, which here counts no wiring of the units on the summing
-nodes, is lower. No bench of the project simulates that channel yet, so
-neither statement comes from the CI run (signoff/pending, extracted_channel).
+The model takes its parameters from the same schematics of the lattice,
+quadrature network and units. With those three cells extracted from their
+drawn layouts, the model's phase at tt and mid VT misses the 3 degree limit
+and the differential margin is lower. No bench of the project simulates that
+channel yet, so neither statement comes from the CI run (signoff/pending,
+extracted_channel).
 
 The array steering line is a model figure from `make -j5 array` on
 2026-12-21 (commit a396bab, tables from a clean clone on commit 194d990), not
